@@ -1,0 +1,41 @@
+# fimora -- README's two commands: `make` (set up and build the library) and `make test`.
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+FIMORA  := $(BIN)/fimora
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export TMPDIR   ?= /tmp
+JOBS    ?= $(shell nproc)
+
+.PHONY: all setup library rules grid test clean
+
+all: library
+
+# The virtual environment holds everything fimora imports (klayout from PyPI, not the machine's copy).
+$(BIN)/fimora: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e '.[test]'
+	touch $@
+
+setup: $(BIN)/fimora
+	@command -v klayout ngspice magic yosys openroad sta iverilog >/dev/null || \
+	  { echo "missing EDA tools: run on a 'chip' machine (see README)"; exit 1; }
+
+build/rules.json: $(BIN)/fimora
+	@mkdir -p build
+	$(FIMORA) rules > $@.tmp && mv $@.tmp $@
+
+rules: build/rules.json
+grid: build/rules.json
+	$(FIMORA) grid > build/grid.txt && cat build/grid.txt
+
+library: setup rules grid
+
+test: setup
+	$(BIN)/pytest -n $(JOBS) -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+# fimora
+
+A layout synthesiser for the timing cells that all-digital PLLs and TDCs on IHP SG13G2 keep
+hand-drawing: phase detectors, tri-state DCO stages and switched loads, rise/fall-matched delay
+cells, a vernier pair, a sampling flop, a majority-3 bubble corrector and clock buffers.
+Built on `klayout.db`; every dimension comes from the kit's own DRC rule values.
+
+## Set-up and use (on a `chip` machine, from a clean clone)
+
+```sh
+make          # 1. set up (.venv from pyproject.toml) and build the library into build/
+make test     # 2. run the tests (what CI runs: .ci/run)
+```
+
+`make` needs `$PDK_ROOT` (default `/opt/pdk`) holding `ihp-sg13g2`, and the EDA tools that a
+`chip` machine has on PATH (klayout, ngspice, magic, yosys, openroad, sta, iverilog).
+
+## Commands
+
+| command | does |
+|---|---|
+| `fimora rules [--pdk DIR]` | the kit's DRC rule values as JSON, named as the decks report them |
+| `fimora grid [--row-md]` | Metal1/Metal2 pitch table, the chosen pitches, the 3.78 x 0.48 row (`docs/row.md`) |
+
+## Layout of the repository
+
+- `fimora/` the package, one module per concern: `rules` (kit rule values), `grid` (pitches),
+  `row` (row architecture), `spice` (ngspice with the kit models and corners), `pdk` (paths, tools).
+- `tests/` ordered from foundations up; `docs/` (row architecture); `reports/` (measured results,
+  each naming the command that made it).
+- Build output (GDS, run folders, extraction) goes to `build/` and is never committed.
