@@ -82,7 +82,8 @@ def build(r: Rules) -> Row:
     psd_tap = (_g(-t - r.v("pSD.c1"), r), _g(t + r.v("pSD.c1"), r))
     psd_p = (psd_bot, _g(height - t - r.v("pSD.d1"), r))      # stops pSD.d1 short of the well tie
     nwell = (nw_bot, _g(height + t + r.v("NW.e"), r))         # encloses the well tie by NW.e
-    edge = {"Activ": 0.0, "pSD": r.v("pSD.c1"), "NWell": r.v("NW.e")}
+    # past the cell edge: pSD still encloses (pSD.c) P+ Activ that stops Act.b/2 short of the edge
+    edge = {"Activ": 0.0, "pSD": _g(max(r.v("pSD.c1"), r.v("pSD.c") - r.v("Act.b") / 2), r), "NWell": r.v("NW.e")}
     # Device bands: NMOS clears the substrate tie by Act.b and the poly end cap (Gat.c) keeps Gat.d
     # from it; it stays NW.d below the NWell. PMOS stays NW.c inside NWell and pSD.c inside pSD,
     # and its poly end cap keeps Gat.d from the well tie.
@@ -136,7 +137,7 @@ def markdown(r: Rules) -> str:
         f"| substrate tie | Activ y {f(row.sub_tie)} in pSD, x 0..W | Cnt.a + 2 Cnt.c |",
         f"| well tie | Activ y {f(row.well_tie)} in NWell, no pSD | Cnt.a + 2 Cnt.c |",
         f"| tie contacts | x = (k + 1/2) x {row.site:.2f}, one per site | Cnt.b satisfied by the site |",
-        f"| pSD, substrate tie band | y {f(row.psd_tap)}, x -{row.edge_ext['pSD']:.2f}..W+{row.edge_ext['pSD']:.2f} | pSD.c1 |",
+        f"| pSD, substrate tie band | y {f(row.psd_tap)}, x -{row.edge_ext['pSD']:.3f}..W+{row.edge_ext['pSD']:.3f} | pSD.c1; sides: pSD.c around P+ Activ Act.b/2 inside the edge |",
         f"| pSD, PMOS band | y {f(row.psd_p)}, same x | bottom: choice; top: pSD.d1 below the well tie |",
         f"| NWell | y {f(row.nwell)}, x -{row.edge_ext['NWell']:.2f}..W+{row.edge_ext['NWell']:.2f} | bottom: choice; top and sides: NW.e around the well tie |",
         f"| NMOS Activ band | y {f(row.nmos_band)} | Act.b, Gat.c + Gat.d from the tie; NW.d, pSD.j below |",
