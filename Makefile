@@ -39,3 +39,16 @@ test: setup
 
 clean:
 	rm -rf build
+
+# --- sizing ---
+# Library beta (Wp/Wn) and stage ratio from FO3 sweeps (fimora/sizing.py): `ratios` remakes the
+# committed sizing/ratios.json and reports/ratios.md; `ratios-check` recomputes them and fails on any
+# difference (tests/test_10_sizing.py runs the same check).
+.PHONY: ratios ratios-check
+ratios: setup
+	$(FIMORA) ratio --fo3 inv,nand2,nor2 --corner typ --range 1.0:2.5:0.05 --write
+	$(FIMORA) stage --fo3 buf,and2 --corner typ --range 1.0:4.0:0.25 --tolerance 5 --write
+
+ratios-check: setup
+	$(FIMORA) ratio --check
+	$(FIMORA) stage --check
