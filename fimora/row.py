@@ -84,13 +84,14 @@ def build(r: Rules) -> Row:
     nwell = (nw_bot, _g(height + t + r.v("NW.e"), r))         # encloses the well tie by NW.e
     # past the cell edge: pSD still encloses (pSD.c) P+ Activ that stops Act.b/2 short of the edge
     edge = {"Activ": 0.0, "pSD": _g(max(r.v("pSD.c1"), r.v("pSD.c") - r.v("Act.b") / 2), r), "NWell": r.v("NW.e")}
-    # Device bands: NMOS clears the substrate tie by Act.b and the poly end cap (Gat.c) keeps Gat.d
-    # from it; it stays NW.d below the NWell. PMOS stays NW.c inside NWell and pSD.c inside pSD,
-    # and its poly end cap keeps Gat.d from the well tie.
-    n0 = _g(max(t + r.v("Act.b"), t + r.v("Gat.d") + r.v("Gat.c")), r)
+    # Device bands: NMOS clears the substrate tie by Act.b, its poly end cap (Gat.c) keeps Gat.d
+    # from it, its gate keeps pSD.j from both pSD bands, and it stays NW.d below the NWell. PMOS
+    # stays NW.c inside NWell, pSD.c and pSD.i (gate) inside pSD, and its end cap keeps Gat.d
+    # from the well tie.
+    n0 = _g(max(t + r.v("Act.b"), t + r.v("Gat.d") + r.v("Gat.c"), psd_tap[1] + r.v("pSD.j")), r)
     n1 = _g(min(nw_bot - r.v("NW.d"), psd_bot - r.v("pSD.j")), r)
     p0 = _g(max(nw_bot + r.v("NW.c"), psd_bot + r.v("pSD.c"), psd_bot + r.v("pSD.i")), r)
-    p1 = _g(min(height - t - r.v("Gat.d") - r.v("Gat.c"), psd_p[1] - r.v("pSD.c")), r)
+    p1 = _g(min(height - t - r.v("Gat.d") - r.v("Gat.c"), psd_p[1] - r.v("pSD.c"), psd_p[1] - r.v("pSD.i")), r)
     row = Row(height, site, c["y"].pitch, c["x"].pitch, rail_w, tap_h, psd_tap, psd_p, nwell, edge,
               (n0, n1), (p0, p1), _g(ROW_CHOICES["input_pin_track"][0] * c["y"].pitch, r))
     row.notes = check(row, r)
@@ -140,7 +141,7 @@ def markdown(r: Rules) -> str:
         f"| pSD, substrate tie band | y {f(row.psd_tap)}, x -{row.edge_ext['pSD']:.3f}..W+{row.edge_ext['pSD']:.3f} | pSD.c1; sides: pSD.c around P+ Activ Act.b/2 inside the edge |",
         f"| pSD, PMOS band | y {f(row.psd_p)}, same x | bottom: choice; top: pSD.d1 below the well tie |",
         f"| NWell | y {f(row.nwell)}, x -{row.edge_ext['NWell']:.2f}..W+{row.edge_ext['NWell']:.2f} | bottom: choice; top and sides: NW.e around the well tie |",
-        f"| NMOS Activ band | y {f(row.nmos_band)} | Act.b, Gat.c + Gat.d from the tie; NW.d, pSD.j below |",
+        f"| NMOS Activ band | y {f(row.nmos_band)} | Act.b, Gat.c + Gat.d from the tie; pSD.j from both pSD bands; NW.d below the NWell |",
         f"| PMOS Activ band | y {f(row.pmos_band)} | NW.c, pSD.c, pSD.i; Gat.c + Gat.d from the tie |",
         f"| signal pins | Metal1 (8/0) with pin shape 8/2 and label 8/25, on a Metal2 track x, inputs reaching y = {row.input_pin_y:.2f} | kit LVS/label convention |",
         "| taps | inside every cell (no tap cells), as the kit does | LU.a |",

@@ -43,6 +43,7 @@ class Cell:
     n_top: float | None = None
     p_bot: float | None = None
     verilog_body: str | None = None    # behavioural model when `function` cannot say it
+    alt_sticks: list = field(default_factory=list)   # other placements to try, in order
 
     # ---- netlist view -------------------------------------------------------------
     @property
@@ -72,8 +73,22 @@ class Cell:
         t, row = _tech.tech(), _tech.row()
         ly = ly or db.Layout()
         ly.dbu = 0.001
-        pl = place(t, row, self.devmap, self.stick_p, self.stick_n, self.n_top, self.p_bot, self.min_sites)
-        layers = build.route_cell(t, row, pl, self.inputs + self.outputs + self.inouts)
+        # the first placement that routes without Metal2 wins; else the first that routes at all
+        found, err = [], None
+        for p, n, n_top, p_bot in self._placements(row):
+            pl = place(t, row, self.devmap, p, n, n_top, p_bot, self.min_sites)
+            try:
+                layers = build.route_cell(t, row, pl, self.inputs + self.outputs + self.inouts)
+            except build.RouteError as e:
+                err = err or e
+                continue
+            found.append((pl, layers))
+            if not any(not reg.is_empty() for _, reg in layers.get("Metal2", [])):
+                break
+        if not found:
+            raise err
+        pl, layers = next(((pl, ly_) for pl, ly_ in found
+                           if all(reg.is_empty() for _, reg in ly_.get("Metal2", []))), found[0])
         H = round(row.height * 1000)
         cell = ly.create_cell(self.name)
         pins = {p: "in" for p in self.inputs} | {p: "out" for p in self.outputs} | \
@@ -82,6 +97,17 @@ class Cell:
         self.width_um = pl.width / 1000
         self.layout = ly          # the cell lives as long as its layout
         return cell
+
+    def _placements(self, row):
+        """Each stick variant twice: devices against the middle band (short drain straps), then
+        pushed towards the rails (a wider middle band: room for more Metal1 across)."""
+        wn = max((d.w / d.nf for d in self.devices if d.kind == "n"), default=0)
+        wp = max((d.w / d.nf for d in self.devices if d.kind == "p"), default=0)
+        spread = (round(row.nmos_band[0] + wn, 3), round(row.pmos_band[1] - wp, 3))
+        for p, n in [(self.stick_p, self.stick_n)] + list(self.alt_sticks):
+            yield p, n, self.n_top, self.p_bot
+            if self.n_top is None and self.p_bot is None and spread != (row.nmos_band[1], row.pmos_band[0]):
+                yield p, n, spread[0], spread[1]
 
     @property
     def sites(self) -> int:

@@ -37,14 +37,17 @@ def furniture(t: Tech, row, width: int) -> list:
 
 
 def _order(nets, terminals):
-    """Power first (straight drops to the rails), then nets by the span of their terminals."""
+    """Power first (straight drops to the rails), then nets that join diffusion (their Metal1
+    terminals are fixed), then nets that only join gates (they can run in poly); each group by
+    the span of its terminals."""
     def span(net):
         rs = [r for _, r in terminals[net] if r is not None]
         if not rs:
             return 0
         return (max(r.x1 for r in rs) - min(r.x0 for r in rs)) + (max(r.y1 for r in rs) - min(r.y0 for r in rs))
     power = [n for n in nets if n in POWER]
-    sig = sorted((n for n in nets if n not in POWER), key=lambda n: (span(n), n))
+    gate_only = lambda n: all(layer == POLY or r is None for layer, r in terminals[n])
+    sig = sorted((n for n in nets if n not in POWER), key=lambda n: (gate_only(n), span(n), n))
     return power + sig
 
 
@@ -68,10 +71,13 @@ def route_cell(t, row, pl: Placement, pins: list, attempts: int = 16):
             raise RouteError(f"pin {p} is on no device")
         if all(tm.layer != M1 for tm in terms[p]):
             terms[p].append(Terminal(M1, None, window))
-    order = _order(list(terms), {n: [(tm.layer, tm.rect) for tm in ts] for n, ts in terms.items()})
+    first = _order(list(terms), {n: [(tm.layer, tm.rect) for tm in ts] for n, ts in terms.items()})
     last = None
-    for attempt in range(attempts):
-        r = Router(t, pl.width, H, base)
+    # Metal1 and poly only first (Metal2 in a cell blocks the block router); Metal2 as a last resort
+    for attempt in range(2 * attempts):
+        if attempt % attempts == 0:
+            order = list(first)
+        r = Router(t, pl.width, H, base, allow_m2=attempt >= attempts)
         failed = None
         for net in order:
             if len(terms[net]) >= 2 and not r.route_net(net, terms[net]):
@@ -87,7 +93,7 @@ def route_cell(t, row, pl: Placement, pins: list, attempts: int = 16):
         power = [n for n in order if n in POWER]
         order = power + [failed] + [n for n in order if n not in POWER] if failed not in POWER \
             else [failed] + [n for n in order]
-    raise RouteError(f"could not route net {last[0]} ({last[1]}) after {attempts} attempts")
+    raise RouteError(f"could not route net {last[0]} ({last[1]}) after {2 * attempts} attempts")
 
 
 def _region(rects) -> db.Region:
@@ -126,6 +132,8 @@ def finish(t: Tech, router: Router, base: list):
                 if net is not None:
                     regs[net] = _min_area(router, layer, net, regs[net], area[layer], g)
             faulty += [n for n in _faults(regs, width[layer], space[layer]) if n not in faulty]
+            faulty += [n for n, r in regs.items() if n is not None and n not in faulty
+                       and any(p.area() < area[layer] * 1e6 for p in r.each())]
         out[layer] = sorted(regs.items(), key=lambda x: str(x[0]))
     return out, faulty
 
@@ -196,42 +204,76 @@ def _neck(ep) -> db.Box:
     return ep.bbox()
 
 
+def _box(r: Rect) -> db.Box:
+    return db.Box(r.x0, r.y0, r.x1, r.y1)
+
+
+def _stretch(router, layer, l, net, b: db.Box, need: float, g: int):
+    """The box around `b` with the least added area that reaches `need`, growing each side by
+    whole grid steps, clear of other nets; None if there is none within 0.2 um a side."""
+    best = None
+    for dy in range(0, 201, 10):
+        h = b.height() + dy
+        dx = max(0, -(-int(need) // h) - b.width())
+        dx = -(-dx // (2 * g)) * 2 * g
+        if dx > 200:
+            continue
+        for fy in (0, 0.5, 1):
+            for fx in (0, 0.5, 1):
+                up, right = int(dy * fy) // g * g, int(dx * fx) // g * g
+                cand = db.Box(b.left - (dx - right), b.bottom - (dy - up), b.right + right, b.top + up)
+                if cand.area() < need:
+                    continue
+                r = Rect(cand.left, cand.bottom, cand.right, cand.top)
+                if router.inside(l, r) and not router.st[layer].clash(r, net, router.space[l]) and \
+                        not (layer == "GatPoly" and router.st["Activ"].clash(r, net, nm(router.t.poly_act), any_net=True)):
+                    if best is None or cand.area() < best.area():
+                        best = cand
+    return best
+
+
 def _min_area(router, layer, net, reg, min_um2, g):
-    """Stretch a too-small piece along whichever axis keeps it clear of other nets."""
+    """Stretch a too-small piece with a straight run of legal wire squares of its own net (a run
+    keeps the wire's full width; a staircase of squares would leave necks), the shortest run
+    that reaches the layer's minimum area; vertical runs first, which also give pins more tracks."""
     need = min_um2 * 1e6
+    l = LNUM[layer]
+    u = router.u
     res = db.Region()
-    sp = router.space[{"GatPoly": POLY, "Metal1": M1, "Metal2": 2}[layer]]
     for poly in reg.each():
+        piece = db.Region(poly)
         if poly.area() >= need:
-            res.insert(poly)
+            res += piece
             continue
         b = poly.bbox()
-        done = False
-        for axis in ("y", "x"):
-            for sign in (1, -1, 0):
-                ext = b.height() if axis == "y" else b.width()
-                other = b.width() if axis == "y" else b.height()
-                grow = -(-int(need - poly.area()) // other)
-                grow = -(-grow // g) * g
-                if axis == "y":
-                    nb = db.Box(b.left, b.bottom - (grow if sign <= 0 else 0) // (2 if sign == 0 else 1),
-                                b.right, b.top + (grow if sign >= 0 else 0) // (2 if sign == 0 else 1))
-                else:
-                    nb = db.Box(b.left - (grow if sign <= 0 else 0) // (2 if sign == 0 else 1), b.bottom,
-                                b.right + (grow if sign >= 0 else 0) // (2 if sign == 0 else 1), b.top)
-                cand = Rect(nb.left, nb.bottom, nb.right, nb.top)
-                if router.inside({"GatPoly": POLY, "Metal1": M1, "Metal2": 2}[layer], cand) and \
-                        not router.st[layer].clash(cand, net, sp) and \
-                        not (layer == "GatPoly" and router.st["Activ"].clash(cand, net, nm(router.t.poly_act), any_net=True)):
-                    res.insert(poly)
-                    res.insert(nb)
-                    router.add(layer, cand, net)
-                    done = True
-                    break
-            if done:
-                break
-        if not done:
-            res.insert(poly)        # left for DRC to report: never hidden
+        # runs start from nodes whose wire square lies inside the piece, so they leave it at full width
+        starts = [(ix, iy) for ix in range(b.left // u, b.right // u + 2) for iy in range(b.bottom // u, b.top // u + 2)
+                  if (db.Region(_box(router.square(l, ix, iy))) - piece).is_empty()]
+        best = None
+        for dx, dy in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+            for sx, sy in starts:
+                run, grown = [], piece.dup()
+                for k in range(1, 12):
+                    j = (sx + k * dx, sy + k * dy)
+                    if not router.node_ok(l, j[0], j[1], net):
+                        break
+                    sq = router.square(l, *j)
+                    run.append(sq)
+                    grown = (grown + db.Region(db.Box(sq.x0, sq.y0, sq.x1, sq.y1))).merged()
+                    if grown.area() >= need:
+                        if best is None or len(run) < len(best[0]):
+                            best = (list(run), grown)
+                        break
+        if best:
+            for sq in best[0]:
+                router.add(layer, sq, net)
+            piece = best[1]
+        elif poly.is_box():
+            box = _stretch(router, layer, l, net, poly.bbox(), need, g)
+            if box is not None:
+                router.add(layer, Rect(box.left, box.bottom, box.right, box.top), net)
+                piece = (piece + db.Region(box)).merged()
+        res += piece               # if still small, DRC reports it: never hidden
     return res.merged()
 
 

@@ -19,8 +19,8 @@ from .tech import Tech
 
 POLY, M1, M2 = 0, 1, 2
 LAYER = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2"}
-STEP_COST = {POLY: 4, M1: 1, M2: 6}     # poly is resistive, Metal2 blocks the block router
-CONT_COST, VIA1_COST = 6, 14
+STEP_COST = {POLY: 4, M1: 1, M2: 20}    # poly is resistive; Metal2 is a last resort, it blocks the block router
+CONT_COST, VIA1_COST = 6, 40
 
 
 @dataclass
@@ -31,8 +31,9 @@ class Terminal:
 
 
 class Router:
-    def __init__(self, t: Tech, width: int, height: int, shapes: list):
+    def __init__(self, t: Tech, width: int, height: int, shapes: list, allow_m2: bool = True):
         self.t = t
+        self.top = M2 if allow_m2 else M1
         self.u = nm(t.u)
         self.W, self.H = width, height
         self.nx, self.ny = width // self.u, height // self.u
@@ -161,7 +162,7 @@ class Router:
             l, ix, iy = n
             steps = [((l, ix + 1, iy), STEP_COST[l]), ((l, ix - 1, iy), STEP_COST[l]),
                      ((l, ix, iy + 1), STEP_COST[l]), ((l, ix, iy - 1), STEP_COST[l])]
-            if l < M2:
+            if l < self.top:
                 steps.append(((l + 1, ix, iy), CONT_COST if l == POLY else VIA1_COST))
             if l > POLY:
                 steps.append(((l - 1, ix, iy), CONT_COST if l == M1 else VIA1_COST))
