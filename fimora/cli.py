@@ -133,3 +133,101 @@ def stage(cells, corner, rng, beta, tolerance, write, check):
     click.echo(f"ngspice {t['ngspice_seconds']} s in {len(t['cells'])} session(s), {t['wall_seconds']} s wall")
     if write:
         click.echo(f"written {_s.save('stage', t)}", err=True)
+
+
+# --- balance: rise = fall sizing of the matched cells ----------------------------------------------
+
+@main.command()
+@click.argument("cells", required=False)
+@click.option("--write", is_flag=True, help="store in sizing/balance.json")
+@click.option("--check", is_flag=True, help="recompute and fail if sizing/balance.json differs")
+def balance(cells, write, check):
+    """PMOS scale kp that makes rise = fall for each matched cell (FO4, 50 ps, typ)."""
+    from . import balance as _b
+    names = cells.split(",") if cells else _b.matched_cells()
+    from . import cells as _cells
+    for n in names:
+        _cells.get(n)
+    progress = lambda m: click.echo(m, err=True)
+    if check:
+        committed = _b.load()
+        fresh = _b.compute(names, progress)
+        bad = [f"{n}: committed kp {committed['cells'].get(n, {}).get('kp')}, now {fresh['cells'][n]['kp']}"
+               for n in names if committed["cells"].get(n, {}).get("kp") != fresh["cells"][n]["kp"]]
+        for b in bad:
+            click.echo(f"  {b}", err=True)
+        if bad:
+            click.echo(f"fimora: balance check FAILED: {len(bad)} cell(s) differ from {_b.PATH.name}", err=True)
+            sys.exit(1)
+        click.echo(f"balance check passed: {len(names)} cells equal the committed kp")
+        return
+    data = _b.compute(names, progress)
+    for n, r in data["cells"].items():
+        click.echo(f"{n:12} kp {r['kp']:.4f}  rise {r['rise_ps']:.2f} ps  fall {r['fall_ps']:.2f} ps  mismatch {r['mismatch_pct']:.2f} %")
+    if write:
+        old = _b.load()
+        old.setdefault("cells", {}).update(data["cells"])
+        old["method"] = data["method"]
+        _b.save(old)
+        click.echo(f"written {_b.PATH}", err=True)
+
+
+@main.command()
+@click.argument("design")
+@click.option("--run", "run_", type=click.Choice(["kit", "fimora", "both"]), default="both", show_default=True,
+              help="kit: kit cells only; fimora: fimora cells added (needs their views)")
+@click.option("--steps", default="sim,synth,sta,flow,drc,lvs", show_default=True,
+              help="comma list of sim, synth, sta, flow, drc, lvs")
+@click.option("--cores", type=int, default=None, help="NUM_CORES for ORFS (default: all)")
+@click.option("--lib", "libs", multiple=True, type=click.Path(),
+              help="extra Liberty for run fimora (default lib/fimora_typ.lib); repeatable")
+@click.option("--kit-dly", type=click.Choice(["buf1", "dlygate"]), default="buf1", show_default=True,
+              help="kit run's delay-line cell: sg13g2_buf_1 or sg13g2_dlygate4sd1_1")
+def block(design, run_, steps, cores, libs, kit_dly):
+    """Build block DESIGN (tdc32, dcoctl): testbench, synthesis, STA, ORFS, kit DRC and LVS."""
+    from .block import run as _run
+    runs = ["kit", "fimora"] if run_ == "both" else [run_]
+    _run.run_block(design, runs, _run.parse_steps(steps), cores=cores, libs=list(libs), kit_dly=kit_dly,
+                   echo=lambda s: click.echo(s))
+
+
+# --- cell: generate one cell and its views -------------------------------------------------------
+
+@main.command()
+@click.argument("name")
+@click.option("--drive", type=int, default=None, help="drive strength, for a family name (ckbuf --drive 8)")
+@click.option("--no-views", is_flag=True, help="GDS and CDL only (no LEF/Verilog, no benches)")
+def cell(name, drive, no_views):
+    """Generate a cell: GDS (build/cells/), CDL, LEF and Verilog with specify (committed views)."""
+    from .views import cellviews
+    click.echo(f"fimora cell: generating {name}{'' if drive is None else f' --drive {drive}'}", err=True)
+    r = cellviews.build_cell(name, drive, views=not no_views)
+    click.echo(f"{r['cell'].name}: {r['sites']} sites ({r['width']:.2f} x 3.78 um)")
+    for k in ("gds", "cdl", "lef", "verilog"):
+        if k in r:
+            click.echo(f"  {k:8} {r[k]}")
+
+
+# --- check: the sign-off gate ---------------------------------------------------------------------
+
+@main.command()
+@click.argument("cells", required=False)
+@click.option("--no-arrays", is_flag=True, help="cells alone only")
+@click.option("--jobs", type=int, default=0, help="parallel processes (default: all cores)")
+def check(cells, no_arrays, jobs):
+    """Kit DRC and LVS of every cell (or CELLS, comma separated), then abutment arrays in DRC."""
+    from . import cells as _cells, pdk as _pdk, signoff
+    names = cells.split(",") if cells else _cells.names()
+    for n in names:
+        _cells.get(n)
+    click.echo(f"fimora check: {len(names)} cell(s), arrays {'off' if no_arrays else 'on'}", err=True)
+    res = signoff.gate(names, arrays=not no_arrays, jobs=jobs, progress=lambda m: click.echo(m, err=True))
+    command = "fimora check" + (f" {cells}" if cells else "") + (" --no-arrays" if no_arrays else "")
+    text = signoff.report(res, command)
+    full = not cells and not no_arrays
+    path = _pdk.ROOT / "reports/signoff.md" if full else _pdk.BUILD / "signoff.md"
+    _pdk.atomic_write(path, text)
+    click.echo(text)
+    click.echo(f"written {path}", err=True)
+    if "FAILED" in text.splitlines()[-1]:
+        sys.exit(1)

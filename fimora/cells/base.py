@@ -44,6 +44,10 @@ class Cell:
     p_bot: float | None = None
     verilog_body: str | None = None    # behavioural model when `function` cannot say it
     alt_sticks: list = field(default_factory=list)   # other placements to try, in order
+    matched: bool = False              # rise = fall by construction (fimora balance sizes its PMOS)
+    # the arc fimora balance equalises: input a, output x, other pins tied (extra), inverting or not
+    balance_bench: dict = field(default_factory=lambda: {"a": "A", "x": "X", "extra": {}, "invert": False})
+    ff: dict | None = None             # sequential cells, Liberty style: clocked_on, next_state, q (, qn)
 
     # ---- netlist view -------------------------------------------------------------
     @property
@@ -94,6 +98,7 @@ class Cell:
         pins = {p: "in" for p in self.inputs} | {p: "out" for p in self.outputs} | \
                {p: "inout" for p in self.inouts} | {"VDD": "power", "VSS": "ground"}
         build.draw(ly, cell, layers, pl.width, H, pins)
+        self.net_shapes = {name: dict(items) for name, items in layers.items()}   # for the LEF
         self.width_um = pl.width / 1000
         self.layout = ly          # the cell lives as long as its layout
         return cell

@@ -11,7 +11,7 @@ def _ckbuf(drive: int) -> Cell:
     name = f"ckbuf_x{drive}"
     devs, sticks = buffer("", drive, balance(name))
     return Cell(name, ["A"], ["X"], devs, sticks[0][0], sticks[0][1], {"X": "A"}, [Arc("A", "X", "positive_unate")],
-                alt_sticks=sticks[1:], kit_peer=f"sg13g2_buf_{drive}",
+                alt_sticks=sticks[1:], matched=True, kit_peer=f"sg13g2_buf_{drive}",
                 description=f"clock buffer x{drive}: rise = fall delay, output {drive}x the x1 inverter")
 
 

@@ -10,7 +10,7 @@ from .stages import balance, buffer
 def _dly(name: str, drive: int) -> Cell:
     devs, sticks = buffer("", drive, balance(name))
     return Cell(name, ["A"], ["X"], devs, sticks[0][0], sticks[0][1], {"X": "A"}, [Arc("A", "X", "positive_unate")],
-                alt_sticks=sticks[1:], kit_peer="sg13g2_dlygate4sd1_1",
+                alt_sticks=sticks[1:], matched=True, kit_peer="sg13g2_dlygate4sd1_1",
                 description=f"TDC delay cell, drive x{drive}: two inverters, PMOS scaled so rise = fall")
 
 

@@ -88,10 +88,15 @@ def inverter_chain(stages: list, breaks: bool = False) -> tuple:
 UNIT_WN = 0.74
 
 
+KP_OVERRIDE: dict = {}    # set only by fimora.balance while it tries candidate kp values
+
+
 def balance(name: str) -> float:
     """The PMOS scale that equalises rise and fall delay of a matched cell (sizing/balance.json,
     made by fimora.balance and checked on every build); 1.0 until it has been measured."""
     import json
+    if name in KP_OVERRIDE:
+        return KP_OVERRIDE[name]
     from .. import pdk
     path = pdk.ROOT / "sizing/balance.json"
     if not path.exists():

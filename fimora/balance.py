@@ -1,0 +1,134 @@
+"""Rise/fall balancing of the matched cells (delay cells, clock buffers, DCO stages).
+
+A matched cell scales all its PMOS by one factor kp (beta x kp). We sweep kp in one ngspice
+session per cell (alterparam + reset), FO4 load, 50 ps input slew, typ corner, find where
+rise - fall crosses zero, refine around it in a second session, and keep the kp on a fixed
+step. sizing/balance.json is committed; the cell generator reads it (cells/stages.balance);
+`fimora balance --check` recomputes it and fails on any difference.
+"""
+from __future__ import annotations
+
+import json
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import bench, pdk as _pdk, spice
+from .errors import FimoraError
+
+PATH = _pdk.ROOT / "sizing/balance.json"
+COARSE = (0.50, 1.60, 0.05)
+FINE_STEP = 0.0025
+FANOUT, SLEW_PS, CORNER = 4, 50.0, "typ"
+
+
+def matched_cells() -> list:
+    from . import cells
+    return [n for n in cells.names() if getattr(cells.get(n), "matched", False)]
+
+
+def _param_subckt(cell) -> str:
+    """The cell's subcircuit with every PMOS width written as W x kp / kp0 (kp0: the kp it was built with)."""
+    from .cells.stages import balance as current
+    kp0 = current(cell.name)
+
+    def scale(m):
+        return f"w={{{m.group(1)}e-6*kp/{kp0}}}"
+    out = []
+    for line in bench.subckt(cell).splitlines():
+        if "sg13_lv_pmos" in line:
+            line = re.sub(r"w=([\d.]+)u", scale, line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _sweep(cell, kps: list) -> list:
+    """rise - fall (ps) for each kp, in one ngspice session."""
+    c = spice.corner(CORNER)
+    a, x, extra, ir, if_ = _arc(cell)
+    deck = bench._rise_fall_deck(_param_subckt(cell), cell.name, cell.pins, a, x, c, FANOUT, SLEW_PS, extra)
+    deck = deck.replace(".control\ntran 1p 5n", ".param kp=1\n.control\n" + "\n".join(
+        f"alterparam kp={kp:.5f}\nreset\ntran 1p 5n\n"
+        f"meas tran tr{i} trig v({a}) val={c.vdd / 2} {ir}=1 targ v({x}) val={c.vdd / 2} rise=1\n"
+        f"meas tran tf{i} trig v({a}) val={c.vdd / 2} {if_}=1 targ v({x}) val={c.vdd / 2} fall=1"
+        for i, kp in enumerate(kps)) + "\n* unused first run follows\ntran 1p 5n")
+    m = spice.run(deck, f"balance_{cell.name}").measures()
+    return [(kp, m[f"tr{i}"] * 1e12, m[f"tf{i}"] * 1e12) for i, kp in enumerate(kps)]
+
+
+def _arc(cell):
+    """The balanced arc (Cell.balance_bench): input, output, tied pins, and the input edge that
+    makes the output rise / fall (an inverting arc's output rises on the input's fall)."""
+    bb = getattr(cell, "balance_bench", None) or {}
+    inv = bb.get("invert", False)
+    return bb.get("a", "A"), bb.get("x", "X"), bb.get("extra") or None, *(("fall", "rise") if inv else ("rise", "fall"))
+
+
+def _rise_fall(cell) -> "bench.RiseFall":
+    """One FO4 rise/fall run on the balanced arc (output edges)."""
+    c = spice.corner(CORNER)
+    a, x, extra, ir, if_ = _arc(cell)
+    deck = bench._rise_fall_deck(bench.subckt(cell), cell.name, cell.pins, a, x, c, FANOUT, SLEW_PS, extra)
+    deck = deck.replace(f"trig v({a}) val={c.vdd / 2} rise=1 targ v({x}) val={c.vdd / 2} rise=1",
+                        f"trig v({a}) val={c.vdd / 2} {ir}=1 targ v({x}) val={c.vdd / 2} rise=1")
+    deck = deck.replace(f"trig v({a}) val={c.vdd / 2} fall=1 targ v({x}) val={c.vdd / 2} fall=1",
+                        f"trig v({a}) val={c.vdd / 2} {if_}=1 targ v({x}) val={c.vdd / 2} fall=1")
+    m = spice.run(deck, f"rf_{cell.name}_{CORNER}").measures()
+    return bench.RiseFall(m["tr"] * 1e12, m["tf"] * 1e12)
+
+
+def _cross(rows):
+    for (k0, r0, f0), (k1, r1, f1) in zip(rows, rows[1:]):
+        d0, d1 = r0 - f0, r1 - f1
+        if d0 == 0:
+            return k0
+        if (d0 < 0) != (d1 < 0):
+            return k0 + (k1 - k0) * d0 / (d0 - d1)
+    return None
+
+
+def balance_cell(name: str) -> dict:
+    from . import cells
+    cell = cells.get(name)
+    a, b, s = COARSE
+    coarse = _sweep(cell, [round(a + k * s, 4) for k in range(int(round((b - a) / s)) + 1)])
+    k = _cross(coarse)
+    if k is None:
+        raise FimoraError(f"{name}: rise - fall does not change sign for kp in {a}..{b}")
+    fine = _sweep(cell, [round(k - 0.02 + i * FINE_STEP, 4) for i in range(17)])
+    best = min(fine, key=lambda r: (abs(r[1] - r[2]), r[0]))
+    k0 = round(round(best[0] / FINE_STEP) * FINE_STEP, 4)
+    # widths are snapped to the grid per finger: judge the neighbours of k0 on the real devices
+    from .cells import stages
+    tried = []
+    for kp in [round(k0 + i * FINE_STEP, 4) for i in range(-3, 4)]:
+        stages.KP_OVERRIDE[name] = kp
+        try:
+            r = _rise_fall(cells.get(name))
+        finally:
+            stages.KP_OVERRIDE.pop(name, None)
+        tried.append((round(abs(r.rise_ps - r.fall_ps), 3), kp, r))
+    _, kp, r = min(tried, key=lambda x: (x[0], x[1]))
+    return {"kp": kp, "rise_ps": round(r.rise_ps, 2), "fall_ps": round(r.fall_ps, 2),
+            "mismatch_pct": round(r.mismatch_pct, 2)}
+
+
+def compute(names: list, progress=print) -> dict:
+    t0 = time.time()
+    out = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(len(names), 8))) as ex:
+        futs = {n: ex.submit(balance_cell, n) for n in names}
+        for i, n in enumerate(names, 1):
+            out[n] = futs[n].result()
+            progress(f"balance: {n} done ({i}/{len(names)}): kp {out[n]['kp']}, mismatch {out[n]['mismatch_pct']} %")
+    return {"method": f"kp sweep {COARSE[0]}..{COARSE[1]} step {COARSE[2]}, refined by {FINE_STEP}; "
+                      f"FO{FANOUT} load, {SLEW_PS:g} ps input slew (20-80 %), corner {CORNER}, CDL netlist",
+            "cells": out, "seconds": round(time.time() - t0, 1)}
+
+
+def load() -> dict:
+    return json.loads(PATH.read_text()) if PATH.exists() else {"cells": {}}
+
+
+def save(data: dict):
+    _pdk.atomic_write(PATH, json.dumps(data, indent=1, sort_keys=True) + "\n")
