@@ -9,7 +9,7 @@ export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup library rules grid test clean
+.PHONY: all setup library rules grid cells check balance balance-check test clean
 
 all: library
 
@@ -32,7 +32,21 @@ rules: build/rules.json
 grid: build/rules.json
 	$(FIMORA) grid > build/grid.txt && cat build/grid.txt
 
-library: setup rules grid
+# The library: rule values, grid, sizing recomputed and compared with the committed values, every
+# cell generated with its views, then signed off (kit DRC + LVS, abutment arrays).
+library: setup rules grid ratios-check balance-check cells check
+
+cells: setup
+	$(FIMORA) cell all
+
+check: setup
+	$(FIMORA) check
+
+balance: setup
+	$(FIMORA) balance --write
+
+balance-check: setup
+	$(FIMORA) balance --check
 
 test: setup
 	$(BIN)/pytest -n $(JOBS) -q

@@ -196,16 +196,26 @@ def block(design, run_, steps, cores, libs, kit_dly):
 @main.command()
 @click.argument("name")
 @click.option("--drive", type=int, default=None, help="drive strength, for a family name (ckbuf --drive 8)")
-@click.option("--no-views", is_flag=True, help="GDS and CDL only (no LEF/Verilog, no benches)")
+@click.option("--no-views", is_flag=True, help="build/ only: do not write the committed cdl/, lef/, verilog/")
 def cell(name, drive, no_views):
-    """Generate a cell: GDS (build/cells/), CDL, LEF and Verilog with specify (committed views)."""
+    """Generate a cell (NAME, or 'all'): GDS in build/cells/, CDL, LEF, Verilog with specify."""
+    from . import cells as _cells
     from .views import cellviews
+    if name == "all":
+        from concurrent.futures import ProcessPoolExecutor, as_completed
+        names = _cells.names()
+        with ProcessPoolExecutor() as ex:
+            futs = {ex.submit(cellviews.build_cell, n, None, not no_views): n for n in names}
+            for i, f in enumerate(as_completed(futs), 1):
+                r = f.result()
+                click.echo(f"[{i}/{len(names)}] {r['cell'].name}: {r['sites']} sites", err=True)
+        return
     click.echo(f"fimora cell: generating {name}{'' if drive is None else f' --drive {drive}'}", err=True)
     r = cellviews.build_cell(name, drive, views=not no_views)
     click.echo(f"{r['cell'].name}: {r['sites']} sites ({r['width']:.2f} x 3.78 um)")
-    for k in ("gds", "cdl", "lef", "verilog"):
+    for k in ("gds", "cdl_committed", "lef_committed", "verilog_committed"):
         if k in r:
-            click.echo(f"  {k:8} {r[k]}")
+            click.echo(f"  {k.split('_')[0]:8} {r[k]}")
 
 
 # --- check: the sign-off gate ---------------------------------------------------------------------
@@ -231,3 +241,19 @@ def check(cells, no_arrays, jobs):
     click.echo(f"written {path}", err=True)
     if "FAILED" in text.splitlines()[-1]:
         sys.exit(1)
+
+
+@main.command()
+@pdk_option
+@click.option("--kit", "kit_cells", default=None, metavar="CELLS",
+              help="comma-separated kit cells (e.g. sg13g2_inv_1,sg13g2_dfrbp_1), netlists read in place")
+@click.option("--cells", "fimora_cells", default=None, metavar="CELLS",
+              help="comma-separated fimora cells (default: all fimora cells when --kit is not given)")
+@click.option("--corners", default="typ", show_default=True, help="comma-separated corners (typ, slow, fast)")
+@click.option("--out", "out_dir", type=click.Path(), default=None, help="output folder (default build/char)")
+@click.option("--jobs", type=int, default=None, help="parallel corner processes (default: number of CPUs)")
+def char(pdk, kit_cells, fimora_cells, corners, out_dir, jobs):
+    """Characterise cells (NLDM 7x7, pin caps, power, leakage, setup/hold, pulse width) into Liberty."""
+    from .char import cli as _charcli
+    _charcli.main(pdk=pdk, kit_cells=kit_cells, fimora_cells=fimora_cells, corners=corners,
+                 out_dir=out_dir, jobs=jobs)

@@ -28,20 +28,20 @@ def specify_delays(cell) -> tuple:
 
 
 def build_cell(name: str, drive: int | None = None, views: bool = True) -> dict:
+    """Generate the cell into build/cells/<name>/ (GDS, CDL, LEF, Verilog); with views=True also
+    write the committed copies (cdl/, lef/, verilog/)."""
     cell = get(name, drive)
     out = _pdk.build_dir("cells", cell.name)
     lcell = cell.create_layout()
     gds = out / f"{cell.name}.gds"
     base.write_gds(lcell, gds)
-    cdl_text = cell.create_netlist()
-    _pdk.atomic_write(out / f"{cell.name}.cdl", cdl_text)
-    res = {"cell": cell, "gds": gds, "cdl": out / f"{cell.name}.cdl", "sites": cell.sites, "width": cell.width_um}
-    if views:
-        _pdk.atomic_write(_pdk.ROOT / "cdl" / f"{cell.name}.cdl", cdl_text)
-        _pdk.atomic_write(_pdk.ROOT / "lef" / f"{cell.name}.lef", lef.write(cell, lcell))
-        delays, source = specify_delays(cell)
-        text = verilog.write(cell, delays).replace("`timescale", f"// path delays: {source}\n`timescale", 1)
-        _pdk.atomic_write(_pdk.ROOT / "verilog" / f"{cell.name}.v", text)
-        res["lef"] = _pdk.ROOT / "lef" / f"{cell.name}.lef"
-        res["verilog"] = _pdk.ROOT / "verilog" / f"{cell.name}.v"
+    delays, source = specify_delays(cell)
+    texts = {"cdl": cell.create_netlist(), "lef": lef.write(cell, lcell),
+             "v": verilog.write(cell, delays).replace("`timescale", f"// path delays: {source}\n`timescale", 1)}
+    res = {"cell": cell, "gds": gds, "sites": cell.sites, "width": cell.width_um}
+    for ext, text in texts.items():
+        res[ext] = _pdk.atomic_write(out / f"{cell.name}.{ext}", text)
+        if views:
+            folder = {"cdl": "cdl", "lef": "lef", "v": "verilog"}[ext]
+            res[folder + "_committed"] = _pdk.atomic_write(_pdk.ROOT / folder / f"{cell.name}.{ext}", text)
     return res
