@@ -1,17 +1,21 @@
 """Rise/fall balancing of the matched cells (delay cells, clock buffers, DCO stages).
 
-A matched cell scales all its PMOS by one factor kp (beta x kp). We sweep kp in one ngspice
-session per cell (alterparam + reset), FO4 load, 50 ps input slew, typ corner, find where
-rise - fall crosses zero, refine around it in a second session, and keep the kp on a fixed
-step. sizing/balance.json is committed; the cell generator reads it (cells/stages.balance);
+A matched cell scales all its PMOS by one factor kp (beta x kp). We sweep kp on the CDL in one
+ngspice session per cell (alterparam + reset), FO4 load, 50 ps input slew, typ corner, find
+where rise - fall crosses zero and refine around it in a second session. Then, because the
+layout's parasitics load rise and fall differently, we correct kp on the *extracted* cell
+(generated, Magic-extracted, driving four extracted copies of itself), stepping with the slope
+the CDL sweep measured, until the extracted mismatch stops improving. kp is kept on a fixed step.
+sizing/balance.json is committed; the cell generator reads it (cells/stages.balance);
 `fimora balance --check` recomputes it and fails on any difference.
 """
 from __future__ import annotations
 
 import json
+import os
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 
 from . import bench, pdk as _pdk, spice
 from .errors import FimoraError
@@ -87,6 +91,26 @@ def _cross(rows):
     return None
 
 
+def _extracted(name: str, kp: float):
+    """Rise/fall (ps) of the generated, extracted cell at kp, FO4 of extracted copies."""
+    from . import cells, extract
+    from .cells import base, stages
+    stages.KP_OVERRIDE[name] = kp
+    try:
+        cell = cells.get(name)
+        out = _pdk.build_dir("balance", name)
+        gds = out / f"{name}_kp{kp:.4f}.gds"
+        base.write_gds(cell.create_layout(), gds)
+    finally:
+        stages.KP_OVERRIDE.pop(name, None)
+    net = extract.extract(name, gds)
+    c = spice.corner(CORNER)
+    deck = bench._rise_fall_deck(net.read_text(), name, extract.ports(net, name), "A", "X", c, FANOUT, SLEW_PS,
+                                 None, tuple(cell.outputs))
+    m = spice.run(deck, f"balance_pex_{name}").measures()
+    return m["tr"] * 1e12, m["tf"] * 1e12
+
+
 def balance_cell(name: str) -> dict:
     from . import cells
     cell = cells.get(name)
@@ -96,33 +120,52 @@ def balance_cell(name: str) -> dict:
     if k is None:
         raise FimoraError(f"{name}: rise - fall does not change sign for kp in {a}..{b}")
     fine = _sweep(cell, [round(k - 0.02 + i * FINE_STEP, 4) for i in range(17)])
+    slope = ((fine[-1][1] - fine[-1][2]) - (fine[0][1] - fine[0][2])) / (fine[-1][0] - fine[0][0])
     best = min(fine, key=lambda r: (abs(r[1] - r[2]), r[0]))
-    k0 = round(round(best[0] / FINE_STEP) * FINE_STEP, 4)
-    # widths are snapped to the grid per finger: judge the neighbours of k0 on the real devices
+    k_cdl = round(round(best[0] / FINE_STEP) * FINE_STEP, 4)
+    # correct on the extracted layout: secant steps with the CDL slope, then the best neighbour
+    seen = {}
+    kp = k_cdl
+    for _ in range(4):
+        if kp in seen:
+            break
+        seen[kp] = _extracted(name, kp)
+        rise, fall = seen[kp]
+        nxt = round(round((kp - (rise - fall) / slope) / FINE_STEP) * FINE_STEP, 4)
+        if nxt == kp:
+            break
+        kp = nxt
+    kp = min(seen, key=lambda k: (abs(seen[k][0] - seen[k][1]), k))
+    for nb in (round(kp - FINE_STEP, 4), round(kp + FINE_STEP, 4)):
+        if nb not in seen:
+            seen[nb] = _extracted(name, nb)
+    kp = min(seen, key=lambda k: (abs(seen[k][0] - seen[k][1]), k))
+    rise, fall = seen[kp]
     from .cells import stages
-    tried = []
-    for kp in [round(k0 + i * FINE_STEP, 4) for i in range(-3, 4)]:
-        stages.KP_OVERRIDE[name] = kp
-        try:
-            r = _rise_fall(cells.get(name))
-        finally:
-            stages.KP_OVERRIDE.pop(name, None)
-        tried.append((round(abs(r.rise_ps - r.fall_ps), 3), kp, r))
-    _, kp, r = min(tried, key=lambda x: (x[0], x[1]))
-    return {"kp": kp, "rise_ps": round(r.rise_ps, 2), "fall_ps": round(r.fall_ps, 2),
-            "mismatch_pct": round(r.mismatch_pct, 2)}
+    stages.KP_OVERRIDE[name] = kp
+    try:
+        r = bench.rise_fall(cells.get(name), CORNER, FANOUT, SLEW_PS)
+    finally:
+        stages.KP_OVERRIDE.pop(name, None)
+    return {"kp": kp, "kp_cdl": k_cdl,
+            "extracted": {"rise_ps": round(rise, 2), "fall_ps": round(fall, 2),
+                          "mismatch_pct": round(100 * abs(rise - fall) / ((rise + fall) / 2), 2)},
+            "cdl": {"rise_ps": round(r.rise_ps, 2), "fall_ps": round(r.fall_ps, 2),
+                    "mismatch_pct": round(r.mismatch_pct, 2)}}
 
 
 def compute(names: list, progress=print) -> dict:
     t0 = time.time()
     out = {}
-    with ThreadPoolExecutor(max_workers=max(1, min(len(names), 8))) as ex:
+    with ProcessPoolExecutor(max_workers=max(1, min(len(names), os.cpu_count() or 2))) as ex:
         futs = {n: ex.submit(balance_cell, n) for n in names}
         for i, n in enumerate(names, 1):
             out[n] = futs[n].result()
-            progress(f"balance: {n} done ({i}/{len(names)}): kp {out[n]['kp']}, mismatch {out[n]['mismatch_pct']} %")
-    return {"method": f"kp sweep {COARSE[0]}..{COARSE[1]} step {COARSE[2]}, refined by {FINE_STEP}; "
-                      f"FO{FANOUT} load, {SLEW_PS:g} ps input slew (20-80 %), corner {CORNER}, CDL netlist",
+            progress(f"balance: {n} done ({i}/{len(names)}): kp {out[n]['kp']}, extracted mismatch "
+                     f"{out[n]['extracted']['mismatch_pct']} %")
+    return {"method": f"kp sweep {COARSE[0]}..{COARSE[1]} step {COARSE[2]} on the CDL, refined by {FINE_STEP}, "
+                      f"then corrected on the Magic-extracted layout; FO{FANOUT} load (copies of the cell), "
+                      f"{SLEW_PS:g} ps input slew (20-80 %), corner {CORNER}",
             "cells": out, "seconds": round(time.time() - t0, 1)}
 
 

@@ -163,7 +163,9 @@ def balance(cells, write, check):
         return
     data = _b.compute(names, progress)
     for n, r in data["cells"].items():
-        click.echo(f"{n:12} kp {r['kp']:.4f}  rise {r['rise_ps']:.2f} ps  fall {r['fall_ps']:.2f} ps  mismatch {r['mismatch_pct']:.2f} %")
+        e, c = r["extracted"], r["cdl"]
+        click.echo(f"{n:12} kp {r['kp']:.4f}  extracted rise {e['rise_ps']:.2f} fall {e['fall_ps']:.2f} ps "
+                   f"({e['mismatch_pct']:.2f} %)  CDL rise {c['rise_ps']:.2f} fall {c['fall_ps']:.2f} ps ({c['mismatch_pct']:.2f} %)")
     if write:
         old = _b.load()
         old.setdefault("cells", {}).update(data["cells"])
