@@ -41,6 +41,10 @@ class Router:
         self.wire = {POLY: nm(t.poly_w), M1: nm(t.m1_w), M2: nm(t.m2_w)}
         self.space = {POLY: nm(t.poly_s), M1: nm(t.m1_s), M2: nm(t.m2_s)}
         self.routes = {}          # net -> list of (layer name, Rect)
+        # claims[l][(ix, iy)]: nets whose shapes are too close for another net's wire square there
+        # (None: blocks every net, e.g. Activ for poly). Kept up to date as shapes are added, so a
+        # node check is a lookup instead of a geometric search.
+        self.claims = {POLY: {}, M1: {}, M2: {}}
         for layer, r, net in shapes:
             if layer in self.st:          # implants and wells do not constrain routing
                 self.add(layer, r, net)
@@ -54,6 +58,28 @@ class Router:
         if layer == "Metal2" and min(r.w, r.h) > nm(t.m2_wide):
             extra = nm(t.m2_s_wide)
         self.st[layer].add(r, net, extra)
+        l = {"GatPoly": POLY, "Metal1": M1, "Metal2": M2}.get(layer)
+        if l is not None:
+            self._claim(l, r, net, max(self.space[l], extra))
+        elif layer == "Activ":
+            self._claim(POLY, r, None, nm(t.poly_act))
+
+    def _claim(self, l, r: Rect, net, space: int):
+        u, half = self.u, self.wire[l] // 2
+        reach = space + half
+        ix0, ix1 = max(0, -(-(r.x0 - reach) // u)), min(self.nx, (r.x1 + reach) // u)
+        iy0, iy1 = max(0, -(-(r.y0 - reach) // u)), min(self.ny, (r.y1 + reach) // u)
+        claims, s2 = self.claims[l], space * space
+        for ix in range(ix0, ix1 + 1):
+            x = ix * u
+            dx = max(0, r.x0 - (x + half), (x - half) - r.x1)
+            if dx * dx >= s2:
+                continue
+            for iy in range(iy0, iy1 + 1):
+                y = iy * u
+                dy = max(0, r.y0 - (y + half), (y - half) - r.y1)
+                if dx * dx + dy * dy < s2:
+                    claims.setdefault((ix, iy), set()).add(net)
 
     def xy(self, ix, iy):
         return ix * self.u, iy * self.u
@@ -69,12 +95,11 @@ class Router:
     def node_ok(self, l, ix, iy, net) -> bool:
         if not (0 <= ix <= self.nx and 0 <= iy <= self.ny):
             return False
+        c = self.claims[l].get((ix, iy))
+        if c and (None in c or len(c) > 1 or net not in c):
+            return False
         r = self.square(l, ix, iy)
         if not self.inside(l, r):
-            return False
-        if self.st[LAYER[l]].clash(r, net, self.space[l]):
-            return False
-        if l == POLY and self.st["Activ"].clash(r, net, nm(self.t.poly_act), any_net=True):
             return False
         if l == M2 and not (self.space[M2] <= r.y0 and r.y1 <= self.H - self.space[M2]):
             return False
