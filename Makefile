@@ -66,3 +66,25 @@ ratios: setup
 ratios-check: setup
 	$(FIMORA) ratio --check
 	$(FIMORA) stage --check
+
+# --- block ---
+# Issue 7: the tdc32 and dcoctl blocks (fimora block): testbench, synthesis, STA, ORFS, kit
+# DRC/LVS into build/block/<design>/<run>/.  block-kit needs only the kit; block also runs the
+# fimora run, which needs the cells' views (lib/fimora_typ.lib, lef/, build/cells/).
+BLOCKS      ?= tdc32 dcoctl
+BLOCK_CORES ?= 2    # faster than 8 for these small blocks (reports/block_flow.md)
+.PHONY: block block-kit
+block-kit: setup
+	@for b in $(BLOCKS); do $(FIMORA) block $$b --run kit --cores $(BLOCK_CORES) || exit 1; done
+block: setup
+	@for b in $(BLOCKS); do $(FIMORA) block $$b --run both --cores $(BLOCK_CORES) || exit 1; done
+
+# --- char ---
+# Characterisation (fimora char): kit proof cells at typ, and the report comparing them with the
+# kit's own Liberty (reports/char_kit.md). Results are cached per cell+corner in build/char/cache.
+.PHONY: char-kit char-report
+char-kit: setup
+	$(FIMORA) char --kit sg13g2_inv_1,sg13g2_buf_4,sg13g2_dfrbp_1 --corners typ
+
+char-report: setup
+	$(BIN)/python -m fimora.char.report

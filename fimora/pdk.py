@@ -66,12 +66,17 @@ def build_dir(*parts) -> Path:
 
 
 def atomic_write(path: os.PathLike, data: str | bytes) -> Path:
-    """Write to a temp file beside `path`, then rename: never a half-written output."""
+    """Write to a temp file beside `path`, then rename: never a half-written output (the temp
+    file is removed if anything interrupts)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.part")
     mode = "wb" if isinstance(data, bytes) else "w"
-    with open(tmp, mode) as f:
-        f.write(data)
-    os.replace(tmp, path)
+    try:
+        with open(tmp, mode) as f:
+            f.write(data)
+        os.replace(tmp, path)
+    finally:
+        if tmp.exists():
+            tmp.unlink()
     return path

@@ -1,0 +1,79 @@
+"""`fimora char`: select cells and corners, characterise, write one Liberty per corner."""
+from __future__ import annotations
+
+import sys
+import time
+from pathlib import Path
+
+from .. import pdk as _pdk
+from .. import spice as _spice
+from ..errors import FimoraError
+from . import liberty
+from . import run as _run
+from .spec import CellSpec
+
+
+def fimora_specs(names=None, corner="typ", pdk=None) -> list:
+    """CellSpecs of fimora's own cells. The cell generators supply them through
+    `fimora.cells.char_specs(corner, pdk)` once they exist; until then there are none."""
+    try:
+        from .. import cells as _cells          # provided by the cell generators (issue 6)
+    except ImportError:
+        _cells = None
+    specs = list(_cells.char_specs(corner, pdk)) if _cells and hasattr(_cells, "char_specs") else []
+    if names:
+        by = {s.name: s for s in specs}
+        missing = [n for n in names if n not in by]
+        if missing:
+            raise FimoraError(f"unknown fimora cell(s) {', '.join(missing)}: "
+                              f"known are {', '.join(by) or 'none yet'}")
+        specs = [by[n] for n in names]
+    return specs
+
+
+def _split(s):
+    return [x.strip() for x in s.split(",") if x.strip()] if s else []
+
+
+def run_cli_selection(pdk, kit_cells, fimora_cells, corners):
+    cs = _spice.corners(corners)
+    if not cs:
+        raise FimoraError(f"no corner given: valid corners are {', '.join(_spice.CORNERS)}")
+    kit = _split(kit_cells)
+    mine = _split(fimora_cells)
+    by_corner = {}
+    for c in cs:
+        specs = [CellSpec.from_kit_liberty(n, c, pdk) for n in kit]
+        if mine or not kit:
+            specs += fimora_specs(mine or None, c.name, pdk)
+        if not specs:
+            raise FimoraError("no fimora cells to characterise: fimora.cells provides no char_specs() yet (use --kit CELLS)")
+        by_corner[c.name] = specs
+    return cs, by_corner, ("kit" if kit and not mine else "fimora")
+
+
+def main(pdk=None, kit_cells=None, fimora_cells=None, corners="typ", out_dir=None, jobs=None):
+    _pdk.tool("ngspice")
+    cs, by_corner, prefix = run_cli_selection(pdk, kit_cells, fimora_cells, corners)
+    out = Path(out_dir) if out_dir else _pdk.build_dir("char")
+    t0 = time.perf_counter()
+    stats = _run.characterise(by_corner, jobs=jobs, pdk=pdk)
+    written = []
+    for c in cs:
+        st = _run.settings_for(c, pdk)
+        cells = [(s, _run.load_result(s, c, st, pdk)) for s in by_corner[c.name]]
+        name = f"{prefix}char_{c.name}"
+        text = liberty.write(name, liberty.kit_library(c, pdk), st, cells,
+                             comment=f"fimora char, corner {c.name}: {c.section} {c.vdd} V {c.temp} C")
+        written.append(_pdk.atomic_write(out / f"{name}.lib", text))
+    wall = time.perf_counter() - t0
+    for c in cs:
+        s = stats[c.name]
+        cells = ", ".join(f"{n} {v['ngspice']:.1f} s" for n, v in s["cells"].items())
+        cached = f"; cached: {', '.join(s['cached'])}" if s["cached"] else ""
+        sys.stderr.write(f"fimora char [{c.name}] ngspice session {s['session_seconds']:.1f} s"
+                         f" (wall {s['wall']:.1f} s): {cells or 'nothing to simulate'}{cached}\n")
+    sys.stderr.write(f"fimora char: {len(cs)} corner(s) in {wall:.1f} s\n")
+    for p in written:
+        print(p)
+    return written
