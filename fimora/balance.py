@@ -68,15 +68,20 @@ def _arc(cell):
     return bb.get("a", "A"), bb.get("x", "X"), bb.get("extra") or None, *(("fall", "rise") if inv else ("rise", "fall"))
 
 
+def _edges(deck: str, a, x, c, ir, if_) -> str:
+    """Point the deck's tr / tf measures at the input edges that make the output rise / fall."""
+    deck = deck.replace(f"trig v({a}) val={c.vdd / 2} rise=1 targ v({x}) val={c.vdd / 2} rise=1",
+                        f"trig v({a}) val={c.vdd / 2} {ir}=1 targ v({x}) val={c.vdd / 2} rise=1")
+    return deck.replace(f"trig v({a}) val={c.vdd / 2} fall=1 targ v({x}) val={c.vdd / 2} fall=1",
+                        f"trig v({a}) val={c.vdd / 2} {if_}=1 targ v({x}) val={c.vdd / 2} fall=1")
+
+
 def _rise_fall(cell) -> "bench.RiseFall":
     """One FO4 rise/fall run on the balanced arc (output edges)."""
     c = spice.corner(CORNER)
     a, x, extra, ir, if_ = _arc(cell)
     deck = bench._rise_fall_deck(bench.subckt(cell), cell.name, cell.pins, a, x, c, FANOUT, SLEW_PS, extra)
-    deck = deck.replace(f"trig v({a}) val={c.vdd / 2} rise=1 targ v({x}) val={c.vdd / 2} rise=1",
-                        f"trig v({a}) val={c.vdd / 2} {ir}=1 targ v({x}) val={c.vdd / 2} rise=1")
-    deck = deck.replace(f"trig v({a}) val={c.vdd / 2} fall=1 targ v({x}) val={c.vdd / 2} fall=1",
-                        f"trig v({a}) val={c.vdd / 2} {if_}=1 targ v({x}) val={c.vdd / 2} fall=1")
+    deck = _edges(deck, a, x, c, ir, if_)
     m = spice.run(deck, f"rf_{cell.name}_{CORNER}").measures()
     return bench.RiseFall(m["tr"] * 1e12, m["tf"] * 1e12)
 
@@ -105,8 +110,10 @@ def _extracted(name: str, kp: float):
         stages.KP_OVERRIDE.pop(name, None)
     net = extract.extract(name, gds)
     c = spice.corner(CORNER)
-    deck = bench._rise_fall_deck(net.read_text(), name, extract.ports(net, name), "A", "X", c, FANOUT, SLEW_PS,
-                                 None, tuple(cell.outputs))
+    a, x, extra, ir, if_ = _arc(cell)
+    deck = bench._rise_fall_deck(net.read_text(), name, extract.ports(net, name), a, x, c, FANOUT, SLEW_PS,
+                                 extra, tuple(cell.outputs))
+    deck = _edges(deck, a, x, c, ir, if_)
     m = spice.run(deck, f"balance_pex_{name}").measures()
     return m["tr"] * 1e12, m["tf"] * 1e12
 
@@ -144,7 +151,7 @@ def balance_cell(name: str) -> dict:
     from .cells import stages
     stages.KP_OVERRIDE[name] = kp
     try:
-        r = bench.rise_fall(cells.get(name), CORNER, FANOUT, SLEW_PS)
+        r = _rise_fall(cells.get(name))
     finally:
         stages.KP_OVERRIDE.pop(name, None)
     return {"kp": kp, "kp_cdl": k_cdl,

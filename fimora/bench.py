@@ -137,6 +137,9 @@ def sensitizing(cell, related: str, output: str) -> dict | None:
     others = [p for p in cell.inputs if p != related]
     for st in itertools.product((0, 1), repeat=len(others)):
         vals = dict(zip(others, st))
+        hz = cell.three_state.get(output)
+        if hz and boolexpr.evaluate(hz, vals | {related: 0}):
+            continue            # output in high-Z: nothing to see
         lo = boolexpr.evaluate(cell.function[output], vals | {related: 0})
         hi = boolexpr.evaluate(cell.function[output], vals | {related: 1})
         if lo != hi:

@@ -180,7 +180,8 @@ def balance(cells, write, check):
               help="kit: kit cells only; fimora: fimora cells added (needs their views)")
 @click.option("--steps", default="sim,synth,sta,flow,drc,lvs", show_default=True,
               help="comma list of sim, synth, sta, flow, drc, lvs")
-@click.option("--cores", type=int, default=None, help="NUM_CORES for ORFS (default: all)")
+@click.option("--cores", type=int, default=2, show_default=True,
+              help="NUM_CORES for ORFS (2 beat 8 on these small blocks: reports/block_flow.md)")
 @click.option("--lib", "libs", multiple=True, type=click.Path(),
               help="extra Liberty for run fimora (default lib/fimora_typ.lib); repeatable")
 @click.option("--kit-dly", type=click.Choice(["buf1", "dlygate"]), default="buf1", show_default=True,
@@ -207,10 +208,11 @@ def cell(name, drive, no_views):
         from concurrent.futures import ProcessPoolExecutor, as_completed
         names = _cells.names()
         with ProcessPoolExecutor() as ex:
-            futs = {ex.submit(cellviews.build_cell, n, None, not no_views): n for n in names}
+            futs = {ex.submit(cellviews.build_cell_summary, n, not no_views): n for n in names}
+            click.echo(f"fimora cell: generating {len(names)} cells", err=True)
             for i, f in enumerate(as_completed(futs), 1):
-                r = f.result()
-                click.echo(f"[{i}/{len(names)}] {r['cell'].name}: {r['sites']} sites", err=True)
+                n, sites, secs = f.result()
+                click.echo(f"[{i}/{len(names)}] {n}: {sites} sites ({secs:.0f} s)", err=True)
         return
     click.echo(f"fimora cell: generating {name}{'' if drive is None else f' --drive {drive}'}", err=True)
     r = cellviews.build_cell(name, drive, views=not no_views)

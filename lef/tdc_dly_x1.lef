@@ -13,7 +13,7 @@ MACRO tdc_dly_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1358 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1476 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.995 1.655 2.255 1.915 ;
@@ -23,10 +23,10 @@ MACRO tdc_dly_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4465 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4845 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 1.125 1.355 2.76 ;
+        RECT 1.195 1.125 1.355 2.81 ;
     END
   END X
   PIN VDD
@@ -36,8 +36,8 @@ MACRO tdc_dly_x1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
-        RECT 0.685 2.115 0.845 3.56 ;
-        RECT 1.705 2.16 1.865 3.56 ;
+        RECT 0.685 2.16 0.845 3.56 ;
+        RECT 1.705 2.21 1.865 3.56 ;
     END
   END VDD
   PIN VSS
@@ -54,7 +54,7 @@ MACRO tdc_dly_x1
   OBS
     LAYER Metal1 ;
       RECT 0.175 1.025 0.42 1.185 ;
-      RECT 0.175 1.185 0.335 2.715 ;
+      RECT 0.175 1.185 0.335 2.76 ;
       RECT 0.21 0.465 0.47 0.725 ;
       RECT 0.26 0.725 0.42 1.025 ;
   END

@@ -13,7 +13,7 @@ MACRO tdc_dly_x2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2730 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2808 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.17 1.615 0.47 1.915 ;
@@ -22,18 +22,18 @@ MACRO tdc_dly_x2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.8949 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.705 1.06 1.865 1.535 ;
         RECT 1.705 1.535 2.8 1.695 ;
-        RECT 1.705 1.695 1.865 3.065 ;
+        RECT 1.705 1.695 1.865 3.09 ;
         RECT 2.64 1.28 2.885 1.44 ;
         RECT 2.64 1.44 2.8 1.535 ;
-        RECT 2.64 1.695 2.8 2.125 ;
-        RECT 2.64 2.125 2.885 2.29 ;
+        RECT 2.64 1.695 2.8 2.045 ;
+        RECT 2.64 2.045 2.885 2.205 ;
         RECT 2.725 1.06 2.885 1.28 ;
-        RECT 2.725 2.29 2.885 3.065 ;
+        RECT 2.725 2.205 2.885 3.09 ;
     END
   END X
   PIN VDD
@@ -43,9 +43,9 @@ MACRO tdc_dly_x2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 3.36 4 ;
-        RECT 0.175 2.12 0.335 3.56 ;
-        RECT 1.195 2.12 1.355 3.56 ;
-        RECT 2.215 2.125 2.375 3.56 ;
+        RECT 0.175 2.135 0.335 3.56 ;
+        RECT 1.195 2.135 1.355 3.56 ;
+        RECT 2.215 2.15 2.375 3.56 ;
     END
   END VDD
   PIN VSS
@@ -63,7 +63,7 @@ MACRO tdc_dly_x2
   OBS
     LAYER Metal1 ;
       RECT 0.685 1.025 0.93 1.185 ;
-      RECT 0.685 1.185 0.845 2.72 ;
+      RECT 0.685 1.185 0.845 2.735 ;
       RECT 0.72 0.465 0.98 0.725 ;
       RECT 0.77 0.725 0.93 1.025 ;
   END

@@ -8,7 +8,7 @@ module ckbuf_x4 (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (0.0754, 0.0754);
+    (A +=> X) = (0.0756, 0.0755);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module ckbuf_x8 (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (0.0742, 0.0742);
+    (A +=> X) = (0.0744, 0.0742);
   endspecify
 endmodule
 `endcelldefine

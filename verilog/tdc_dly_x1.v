@@ -8,7 +8,7 @@ module tdc_dly_x1 (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (0.0818, 0.0818);
+    (A +=> X) = (0.0840, 0.0822);
   endspecify
 endmodule
 `endcelldefine

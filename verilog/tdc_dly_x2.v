@@ -8,7 +8,7 @@ module tdc_dly_x2 (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (0.0774, 0.0773);
+    (A +=> X) = (0.0781, 0.0775);
   endspecify
 endmodule
 `endcelldefine

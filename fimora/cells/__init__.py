@@ -18,7 +18,7 @@ def register(name: str):
 
 
 def _load():
-    from . import clock, delay, logic  # noqa: F401  (registration happens on import)
+    from . import clock, dco, delay, logic, pd, tdc  # noqa: F401  (registration happens on import)
 
 
 def names() -> list:

@@ -48,6 +48,10 @@ class Cell:
     # the arc fimora balance equalises: input a, output x, other pins tied (extra), inverting or not
     balance_bench: dict = field(default_factory=lambda: {"a": "A", "x": "X", "extra": {}, "invert": False})
     ff: dict | None = None             # sequential cells, Liberty style: clocked_on, next_state, q (, qn)
+    strap: bool = False                # placement joins same-net N/P gates of a column with straight poly
+    # measured: no placement of this cell routes in Metal1 and poly alone, so skip trying (a speed
+    # hint only: the cell routes the same without it, after the Metal1 attempts fail)
+    needs_metal2: bool = False
 
     # ---- netlist view -------------------------------------------------------------
     @property
@@ -77,22 +81,25 @@ class Cell:
         t, row = _tech.tech(), _tech.row()
         ly = ly or db.Layout()
         ly.dbu = 0.001
-        # the first placement that routes without Metal2 wins; else the first that routes at all
-        found, err = [], None
-        for p, n, n_top, p_bot in self._placements(row):
-            pl = place(t, row, self.devmap, p, n, n_top, p_bot, self.min_sites)
-            try:
-                layers = build.route_cell(t, row, pl, self.inputs + self.outputs + self.inouts)
-            except build.RouteError as e:
-                err = err or e
-                continue
-            found.append((pl, layers))
-            if not any(not reg.is_empty() for _, reg in layers.get("Metal2", [])):
+        # the first placement that routes without Metal2 wins; else the first that routes with it.
+        # All placements are tried in Metal1 first (Metal2 in a cell blocks the block router), so
+        # no time goes on Metal2 routing of a placement that a later one beats.
+        placements = [place(t, row, self.devmap, p, n, n_top, p_bot, self.min_sites, self.strap)
+                      for p, n, n_top, p_bot in self._placements(row)]
+        pins = self.inputs + self.outputs + self.inouts
+        err, found = None, None
+        for allow_m2 in ((True,) if self.needs_metal2 else (False, True)):
+            for pl in placements:
+                try:
+                    found = pl, build.route_cell(t, row, pl, pins, phases=(allow_m2,))
+                    break
+                except build.RouteError as e:
+                    err = err or e
+            if found:
                 break
         if not found:
             raise err
-        pl, layers = next(((pl, ly_) for pl, ly_ in found
-                           if all(reg.is_empty() for _, reg in ly_.get("Metal2", []))), found[0])
+        pl, layers = found
         H = round(row.height * 1000)
         cell = ly.create_cell(self.name)
         pins = {p: "in" for p in self.inputs} | {p: "out" for p in self.outputs} | \
@@ -109,10 +116,13 @@ class Cell:
         wn = max((d.w / d.nf for d in self.devices if d.kind == "n"), default=0)
         wp = max((d.w / d.nf for d in self.devices if d.kind == "p"), default=0)
         spread = (round(row.nmos_band[0] + wn, 3), round(row.pmos_band[1] - wp, 3))
+        uneven = {k: {round(d.w / d.nf, 3) for d in self.devices if d.kind == k} for k in "np"}
         for p, n in [(self.stick_p, self.stick_n)] + list(self.alt_sticks):
             yield p, n, self.n_top, self.p_bot
             if self.n_top is None and self.p_bot is None and spread != (row.nmos_band[1], row.pmos_band[0]):
                 yield p, n, spread[0], spread[1]
+            if self.n_top is None and self.p_bot is None and (len(uneven["n"]) > 1 or len(uneven["p"]) > 1):
+                yield p, n, "outer", None      # uneven widths: each device against its rail
 
     @property
     def sites(self) -> int:

@@ -24,6 +24,7 @@ from .gates import Block, chain, inv
 from .stages import UNIT_WN, balance, band_max, ratios, snap
 from ..layout.place import Device as D
 
+DCOSTG_PLEG = 0.92
 EINV_VERILOG = "  assign Y = EN ? ~A : 1'bz;\n"
 
 
@@ -34,7 +35,9 @@ def _dcostg(drive: int) -> Cell:
     wn = 2 * UNIT_WN * drive              # each stack device, total over the legs
     wp = beta * kp * wn
     nmax, pmax = band_max()
-    legs = max(math.ceil(wn / nmax - 1e-9), math.ceil(wp / pmax - 1e-9))
+    # a leg's PMOS no wider than DCOSTG_PLEG: the enable gates (ENB) of the legs are joined by
+    # poly above the PMOS, which needs that room below the well tie
+    legs = max(math.ceil(wn / nmax - 1e-9), math.ceil(wp / min(pmax, DCOSTG_PLEG) - 1e-9))
     blocks = []
     for k in range(legs):
         na = D(f"NA{k}", "n", "Y", "A", f"n{k}", snap(wn / legs))
@@ -43,11 +46,10 @@ def _dcostg(drive: int) -> Cell:
         pe = D(f"PE{k}", "p", f"p{k}", "ENB", "VDD", snap(wp / legs))
         blocks.append(Block([na, ne, pa, pe], ["Y", pa.name, "~", pe.name, "VDD"], ["Y", na.name, "~", ne.name, "VSS"]))
     # the enable inverter drives every leg's PMOS enable gate: one stage ratio below them
-    wi = max(UNIT_WN, wn / legs * 0 + UNIT_WN * drive / stage)
+    wi = UNIT_WN * drive / stage
     ie = inv("I", "EN", "ENB", min(wi, nmax), min(beta * wi, pmax))
-    b_inv = Block(ie.devs, ie.p[::-1], ie.n[::-1])
     variants = []
-    for order in ([b_inv] + blocks, blocks + [b_inv]):
+    for order in ([ie] + blocks, blocks + [ie], [ie.flipped()] + blocks):
         devs, p, n = chain(order)
         variants.append((devs, p, n))
     devs, p, n = variants[0]
@@ -58,7 +60,7 @@ def _dcostg(drive: int) -> Cell:
                 alt_sticks=[(v[1], v[2]) for v in variants[1:]], matched=True,
                 balance_bench={"a": "A", "x": "Y", "extra": {"EN": "VDD"}, "invert": True},
                 verilog_body=EINV_VERILOG,
-                description=f"DCO tri-state stage x{drive}: Y = !A when EN = 1, high-Z when EN = 0; "
+                strap=True, needs_metal2=True, description=f"DCO tri-state stage x{drive}: Y = !A when EN = 1, high-Z when EN = 0; "
                             f"{legs} legs, rise = fall when enabled")
 
 
@@ -84,7 +86,7 @@ def _dcocap(units: int) -> Cell:
     return Cell(name, ["EN"], [], devs, sp, sn, {}, [], kind="analog", inouts=["Y"],
                 alt_sticks=[(v[1], v[2]) for v in variants[1:]],
                 verilog_body="  // a switched capacitance on Y: no logic function\n",
-                description=f"DCO switched load x{units}: {units} unit(s) of NMOS + PMOS gate capacitance "
+                strap=True, description=f"DCO switched load x{units}: {units} unit(s) of NMOS + PMOS gate capacitance "
                             f"({CAP_W} x {CAP_L} um each) on Y, switched in by EN = 1")
 
 

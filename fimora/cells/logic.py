@@ -25,4 +25,4 @@ def maj3() -> Cell:
                 "X NI VSS N1 ~ N2 xb N3 n2 N4 VSS N5 n2",
                 {"X": "(A&B)|(B&C)|(A&C)"},
                 [Arc(i, "X", "positive_unate") for i in ("A", "B", "C")],
-                description="majority of three (bubble corrector): X = AB + BC + CA")
+                needs_metal2=True, description="majority of three (bubble corrector): X = AB + BC + CA")

@@ -14,21 +14,14 @@ from .spec import CellSpec
 
 
 def fimora_specs(names=None, corner="typ", pdk=None) -> list:
-    """CellSpecs of fimora's own cells. The cell generators supply them through
-    `fimora.cells.char_specs(corner, pdk)` once they exist; until then there are none."""
-    try:
-        from .. import cells as _cells          # provided by the cell generators (issue 6)
-    except ImportError:
-        _cells = None
-    specs = list(_cells.char_specs(corner, pdk)) if _cells and hasattr(_cells, "char_specs") else []
-    if names:
-        by = {s.name: s for s in specs}
-        missing = [n for n in names if n not in by]
-        if missing:
-            raise FimoraError(f"unknown fimora cell(s) {', '.join(missing)}: "
-                              f"known are {', '.join(by) or 'none yet'}")
-        specs = [by[n] for n in names]
-    return specs
+    """CellSpecs of fimora's own cells, from their extracted netlists (fimora.cells.charspec)."""
+    from .. import cells as _cells
+    from ..cells import charspec
+    known = _cells.names()
+    missing = [n for n in (names or []) if n not in known]
+    if missing:
+        raise FimoraError(f"unknown fimora cell(s) {', '.join(missing)}: valid cells are {', '.join(known)}")
+    return [charspec.spec(_cells.get(n)) for n in (names or known)]
 
 
 def _split(s):
@@ -55,14 +48,16 @@ def run_cli_selection(pdk, kit_cells, fimora_cells, corners):
 def main(pdk=None, kit_cells=None, fimora_cells=None, corners="typ", out_dir=None, jobs=None):
     _pdk.tool("ngspice")
     cs, by_corner, prefix = run_cli_selection(pdk, kit_cells, fimora_cells, corners)
-    out = Path(out_dir) if out_dir else _pdk.build_dir("char")
+    # the whole fimora library goes to lib/fimora_<corner>.lib (committed); anything else to build/char
+    whole = prefix == "fimora" and not _split(fimora_cells)
+    out = Path(out_dir) if out_dir else (_pdk.ROOT / "lib" if whole else _pdk.build_dir("char"))
     t0 = time.perf_counter()
     stats = _run.characterise(by_corner, jobs=jobs, pdk=pdk)
     written = []
     for c in cs:
         st = _run.settings_for(c, pdk)
         cells = [(s, _run.load_result(s, c, st, pdk)) for s in by_corner[c.name]]
-        name = f"{prefix}char_{c.name}"
+        name = f"fimora_{c.name}" if prefix == "fimora" else f"kitchar_{c.name}"
         text = liberty.write(name, liberty.kit_library(c, pdk), st, cells,
                              comment=f"fimora char, corner {c.name}: {c.section} {c.vdd} V {c.temp} C")
         written.append(_pdk.atomic_write(out / f"{name}.lib", text))

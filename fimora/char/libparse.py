@@ -137,3 +137,37 @@ def load(path) -> Group:
     if not p.is_file():
         raise FimoraError(f"Liberty file {p} not found")
     return _load(str(p), p.stat().st_mtime)
+
+
+def interp(tab, x: float, y: float | None = None) -> float:
+    """Bilinear interpolation in a (index_1, index_2, rows) table, clamped to its index."""
+    i1, i2, rows = tab
+
+    def seg(idx, v):
+        v = min(max(v, idx[0]), idx[-1])
+        for k in range(len(idx) - 1):
+            if idx[k] <= v <= idx[k + 1]:
+                return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+        return len(idx) - 2, 1.0
+    if i2 is None or y is None:
+        k, f = seg(i1, x)
+        row = rows[0] if len(rows) == 1 else [r[0] for r in rows]
+        return row[k] * (1 - f) + row[k + 1] * f
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    return (rows[a][b] * (1 - fa) * (1 - fb) + rows[a][b + 1] * (1 - fa) * fb
+            + rows[a + 1][b] * fa * (1 - fb) + rows[a + 1][b + 1] * fa * fb)
+
+
+def cell(lib: Group, name: str):
+    return lib.one("cell", name)
+
+
+def timing_tables(cell_group) -> list:
+    """[(output pin, related pin, timing_type, when, {table type: (i1, i2, rows)})]."""
+    out = []
+    for pin in cell_group.sub("pin"):
+        for tm in pin.sub("timing"):
+            out.append((pin.name, tm.attr("related_pin", ""), tm.attr("timing_type", "combinational"),
+                        tm.attr("when"), {g.type: table(g) for g in tm.groups}))
+    return out

@@ -11,6 +11,13 @@ from .route import M1, POLY, Router, Terminal
 from .tech import Tech, layer, row as _row, tech as _tech
 
 POWER = ("VDD", "VSS")
+# negotiated routing (PathFinder): iterations, the price of a shared node and its growth per
+# iteration, the history cost a fought-over node gains, iterations without progress before giving up
+NEGOTIATE_ITERATIONS = 40
+NEGOTIATE_PRES = 1.0
+NEGOTIATE_GROWTH = 1.4
+HIST_STEP = 3
+NEGOTIATE_STALL = 8
 
 
 class RouteError(Exception):
@@ -51,9 +58,10 @@ def _order(nets, terminals):
     return power + sig
 
 
-def route_cell(t, row, pl: Placement, pins: list, attempts: int = 16):
+def route_cell(t, row, pl: Placement, pins: list, attempts: int = 16, phases: tuple = (False, True)):
     """Route every net and finish the geometry; when a net cannot be routed, or the finished
-    geometry of a net keeps a width/space fault, move that net to the front and start again."""
+    geometry of a net keeps a width/space fault, move that net to the front and start again.
+    phases: (False,) Metal1 and poly only; (True,) Metal2 allowed; (False, True) the one, then the other."""
     H = nm(row.height)
     base = furniture(t, row, pl.width) + pl.shapes
     terms = {}
@@ -73,27 +81,69 @@ def route_cell(t, row, pl: Placement, pins: list, attempts: int = 16):
             terms[p].append(Terminal(M1, None, window))
     first = _order(list(terms), {n: [(tm.layer, tm.rect) for tm in ts] for n, ts in terms.items()})
     last = None
-    # Metal1 and poly only first (Metal2 in a cell blocks the block router); Metal2 as a last resort
-    for attempt in range(2 * attempts):
-        if attempt % attempts == 0:
-            order = list(first)
-        r = Router(t, pl.width, H, base, allow_m2=attempt >= attempts)
-        failed = None
+    # Metal1 and poly only first (Metal2 in a cell blocks the block router): sequential attempts
+    # (a failed net goes first next time), then negotiation. Metal2 as a last resort: negotiation
+    # first (it shares Metal2 out among the nets that need it), then sequential attempts.
+    for allow_m2 in phases:
+        if allow_m2:
+            layers = negotiate(t, pl, H, base, terms, list(first), allow_m2)
+            if layers is not None:
+                return layers
+        order = list(first)
+        for attempt in range(attempts):
+            r = Router(t, pl.width, H, base, allow_m2=allow_m2)
+            failed = None
+            for net in order:
+                if len(terms[net]) >= 2 and not r.route_net(net, terms[net]):
+                    failed, why = net, "unroutable"
+                    break
+            if failed is None:
+                layers, bad = finish(t, r, base)
+                if not bad:
+                    return layers
+                failed, why = bad[0], "width/space fault after finishing"
+            last = (failed, why)
+            order.remove(failed)
+            power = [n for n in order if n in POWER]
+            order = power + [failed] + [n for n in order if n not in POWER] if failed not in POWER \
+                else [failed] + [n for n in order]
+        if not allow_m2:
+            layers = negotiate(t, pl, H, base, terms, list(first), allow_m2)
+            if layers is not None:
+                return layers
+    raise RouteError(f"could not route net {last[0]} ({last[1]}) after {len(phases) * attempts} attempts and negotiation")
+
+
+def negotiate(t, pl, H, base, terms, order, allow_m2, iterations: int = NEGOTIATE_ITERATIONS):
+    """Negotiated routing (PathFinder): every iteration routes all nets; a net may cross another
+    net's wire at a price that grows each iteration (pres), and nodes fought over get dearer for
+    good (hist), until an iteration routes every net with no node shared. Returns the finished
+    layers, or None."""
+    hist, pres = {}, NEGOTIATE_PRES
+    best, since = None, 0
+    for _ in range(iterations):
+        r = Router(t, pl.width, H, base, allow_m2=allow_m2, soft=True, pres=pres, hist=hist)
         for net in order:
             if len(terms[net]) >= 2 and not r.route_net(net, terms[net]):
-                failed, why = net, "unroutable"
-                break
-        if failed is None:
+                return None                     # blocked by fixed shapes: negotiation cannot help
+        if not r.over:
             layers, bad = finish(t, r, base)
             if not bad:
                 return layers
-            failed, why = bad[0], "width/space fault after finishing"
-        last = (failed, why)
-        order.remove(failed)
-        power = [n for n in order if n in POWER]
-        order = power + [failed] + [n for n in order if n not in POWER] if failed not in POWER \
-            else [failed] + [n for n in order]
-    raise RouteError(f"could not route net {last[0]} ({last[1]}) after {2 * attempts} attempts")
+            # nets with faults first next time
+            order = [n for n in order if n in POWER] + [n for n in bad if n not in POWER] + \
+                [n for n in order if n not in POWER and n not in bad]
+        for n in r.over:
+            hist[n] = hist.get(n, 0) + HIST_STEP
+        pres *= NEGOTIATE_GROWTH
+        # give up when the number of shared nodes has not improved for a while
+        if best is None or len(r.over) < best:
+            best, since = len(r.over), 0
+        else:
+            since += 1
+            if since >= NEGOTIATE_STALL:
+                return None
+    return None
 
 
 def _region(rects) -> db.Region:

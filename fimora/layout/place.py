@@ -71,8 +71,11 @@ def parse(p: str, n: str, devices: dict):
     return rows
 
 
-def place(t: Tech, row, devices: dict, p: str, n: str, n_top: float | None = None,
-          p_bot: float | None = None, min_sites: int = 0) -> Placement:
+def place(t: Tech, row, devices: dict, p: str, n: str, n_top: float | str | None = None,
+          p_bot: float | None = None, min_sites: int = 0, strap: bool = False) -> Placement:
+    """n_top / p_bot: where the NMOS strips' tops and the PMOS strips' bottoms line up (default:
+    the middle band's edges); n_top="outer": each strip against the outer edge of its band.
+    strap: join same-net NMOS and PMOS gates of a column with straight poly (_strap_gates)."""
     rows = parse(p, n, devices)
     N = len(rows["p"])
     u = nm(t.u)
@@ -101,10 +104,16 @@ def place(t: Tech, row, devices: dict, p: str, n: str, n_top: float | None = Non
     site = nm(row.site)
     width = max(_up(xs[-1] + nm(t.edge), site), min_sites * site)
 
-    n_top = nm(row.nmos_band[1] if n_top is None else n_top)
-    p_bot = nm(row.pmos_band[0] if p_bot is None else p_bot)
+    if n_top == "outer":
+        # every device against its rail's band edge: narrow devices leave the middle band wider
+        n_top, p_bot = nm(row.nmos_band[1]), nm(row.pmos_band[0])
+        sides = (("n", nm(row.nmos_band[0]), False), ("p", nm(row.pmos_band[1]), True))
+    else:
+        n_top = nm(row.nmos_band[1] if n_top is None else n_top)
+        p_bot = nm(row.pmos_band[0] if p_bot is None else p_bot)
+        sides = (("n", n_top, True), ("p", p_bot, False))
     shapes, fingers = [], {}
-    for k, y0, top in (("n", n_top, True), ("p", p_bot, False)):
+    for k, y0, top in sides:
         toks = rows[k]
         # split into chains at breaks and at '.' diffusion
         start = None
@@ -136,11 +145,31 @@ def place(t: Tech, row, devices: dict, p: str, n: str, n_top: float | None = Non
     for name, dev in devices.items():
         if fingers.get(name, 0) != dev.nf:
             raise ValueError(f"device {name} has nf={dev.nf} but the stick draws {fingers.get(name, 0)} finger(s)")
+    if strap:
+        shapes = _strap_gates(shapes)
     terminals = {}
     for layer, r, net in shapes:
         if net and layer in ("Metal1", "GatPoly"):
             terminals.setdefault(net, []).append((layer, r))
     return Placement(width, xs, shapes, terminals, fingers, n_top, p_bot)
+
+
+def _strap_gates(shapes: list) -> list:
+    """A gate column whose NMOS and PMOS gates are the same net becomes one straight poly line
+    from the NMOS endcap to the PMOS endcap (as a standard cell draws an input): the net is then
+    joined at placement, and the router only has to reach the line, not find its way between the
+    two stubs (where it would wander round other nets' terminals)."""
+    polys = [(i, r, net) for i, (layer, r, net) in enumerate(shapes) if layer == "GatPoly" and net]
+    drop, add = set(), []
+    for i, r, net in polys:
+        for j, q, qnet in polys:
+            if j <= i or qnet != net or i in drop or j in drop:
+                continue
+            if (r.x0, r.x1) == (q.x0, q.x1) and not r.overlaps(q):
+                lo, hi = (r, q) if r.y1 <= q.y0 else (q, r)
+                drop |= {i, j}
+                add.append(("GatPoly", Rect(r.x0, lo.y0, r.x1, hi.y1), net))
+    return [s for k, s in enumerate(shapes) if k not in drop] + add
 
 
 def _check_nets(toks, a, b, devices, nets):

@@ -45,3 +45,11 @@ def build_cell(name: str, drive: int | None = None, views: bool = True) -> dict:
             folder = {"cdl": "cdl", "lef": "lef", "v": "verilog"}[ext]
             res[folder + "_committed"] = _pdk.atomic_write(_pdk.ROOT / folder / f"{cell.name}.{ext}", text)
     return res
+
+
+def build_cell_summary(name: str, views: bool = True) -> tuple:
+    """build_cell in a worker process: (name, sites, seconds) -- a layout does not cross processes."""
+    import time
+    t0 = time.time()
+    r = build_cell(name, None, views)
+    return name, r["sites"], time.time() - t0

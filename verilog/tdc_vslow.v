@@ -1,0 +1,14 @@
+// fimora cell model, written by `fimora cell` from the cell description.
+// TDC vernier slow buffer: two inverters, its load unit on the inner node (0.3 x 0.13 um NMOS + PMOS); same footprint as its twin
+// path delays: CDL bench at typ, 50 ps input slew, FO4 (fimora/bench.py)
+`timescale 1ns/1ps
+`celldefine
+module tdc_vslow (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A +=> X) = (0.0836, 0.0898);
+  endspecify
+endmodule
+`endcelldefine
