@@ -9,7 +9,7 @@ export PDK      := ihp-sg13g2
 export TMPDIR   ?= /tmp
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup library rules grid cells check balance balance-check test clean
+.PHONY: all setup library rules grid cells check char views reports balance balance-check test clean
 
 all: library
 
@@ -33,8 +33,9 @@ grid: build/rules.json
 	$(FIMORA) grid > build/grid.txt && cat build/grid.txt
 
 # The library: rule values, grid, sizing recomputed and compared with the committed values, every
-# cell generated with its views, then signed off (kit DRC + LVS, abutment arrays).
-library: setup rules grid ratios-check balance-check cells check
+# cell generated with its views, signed off (kit DRC + LVS, abutment arrays), characterised on its
+# extracted netlist at three corners (lib/), and the reports and datasheets made from all that.
+library: setup rules grid ratios-check cells check char views reports
 
 cells: setup
 	$(FIMORA) cell all
@@ -42,6 +43,23 @@ cells: setup
 check: setup
 	$(FIMORA) check
 
+# Liberty of every cell at typ, slow, fast (one ngspice session per corner, corners in parallel)
+char: setup
+	$(FIMORA) char --corners typ,slow,fast
+
+# the Verilog models again, their specify delays now read from lib/fimora_typ.lib
+views: setup
+	$(FIMORA) cell all
+
+# reports/cells.md (SPICE proofs), reports/compare_kit.md, reports/char_kit.md, datasheets
+reports: setup
+	$(FIMORA) proof --md reports/cells.md
+	$(BIN)/python -m fimora.char.compare > /dev/null
+	$(BIN)/python -m fimora.char.report
+	$(BIN)/python -m fimora.views.datasheet
+
+# kp of the rise = fall cells on their extracted layouts (about an hour: not part of `make`;
+# the tests check that the committed kp still gives rise = fall after extraction)
 balance: setup
 	$(FIMORA) balance --write
 

@@ -15,7 +15,7 @@ import json
 import os
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 
 from . import bench, pdk as _pdk, spice
 from .errors import FimoraError
@@ -165,15 +165,22 @@ def compute(names: list, progress=print) -> dict:
     t0 = time.time()
     out = {}
     with ProcessPoolExecutor(max_workers=max(1, min(len(names), os.cpu_count() or 2))) as ex:
-        futs = {n: ex.submit(balance_cell, n) for n in names}
-        for i, n in enumerate(names, 1):
-            out[n] = futs[n].result()
+        futs = {ex.submit(balance_cell, n): n for n in names}
+        failed = []
+        for i, f in enumerate(as_completed(futs), 1):
+            n = futs[f]
+            try:
+                out[n] = f.result()
+            except Exception as e:           # the others still finish and are kept
+                failed.append(f"{n}: {type(e).__name__}: {e}")
+                progress(f"balance: {n} FAILED ({i}/{len(names)}): {failed[-1]}")
+                continue
             progress(f"balance: {n} done ({i}/{len(names)}): kp {out[n]['kp']}, extracted mismatch "
                      f"{out[n]['extracted']['mismatch_pct']} %")
     return {"method": f"kp sweep {COARSE[0]}..{COARSE[1]} step {COARSE[2]} on the CDL, refined by {FINE_STEP}, "
                       f"then corrected on the Magic-extracted layout; FO{FANOUT} load (copies of the cell), "
                       f"{SLEW_PS:g} ps input slew (20-80 %), corner {CORNER}",
-            "cells": out, "seconds": round(time.time() - t0, 1)}
+            "cells": dict(sorted(out.items())), "failed": failed, "seconds": round(time.time() - t0, 1)}
 
 
 def load() -> dict:

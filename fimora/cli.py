@@ -152,8 +152,8 @@ def balance(cells, write, check):
     if check:
         committed = _b.load()
         fresh = _b.compute(names, progress)
-        bad = [f"{n}: committed kp {committed['cells'].get(n, {}).get('kp')}, now {fresh['cells'][n]['kp']}"
-               for n in names if committed["cells"].get(n, {}).get("kp") != fresh["cells"][n]["kp"]]
+        bad = [f"{n}: committed kp {committed['cells'].get(n, {}).get('kp')}, now {fresh['cells'].get(n, {}).get('kp')}"
+               for n in names if committed["cells"].get(n, {}).get("kp") != fresh["cells"].get(n, {}).get("kp")]
         for b in bad:
             click.echo(f"  {b}", err=True)
         if bad:
@@ -166,12 +166,16 @@ def balance(cells, write, check):
         e, c = r["extracted"], r["cdl"]
         click.echo(f"{n:12} kp {r['kp']:.4f}  extracted rise {e['rise_ps']:.2f} fall {e['fall_ps']:.2f} ps "
                    f"({e['mismatch_pct']:.2f} %)  CDL rise {c['rise_ps']:.2f} fall {c['fall_ps']:.2f} ps ({c['mismatch_pct']:.2f} %)")
+    for f in data["failed"]:
+        click.echo(f"fimora: balance failed for {f}", err=True)
     if write:
         old = _b.load()
         old.setdefault("cells", {}).update(data["cells"])
         old["method"] = data["method"]
         _b.save(old)
         click.echo(f"written {_b.PATH}", err=True)
+    if data["failed"]:
+        sys.exit(1)
 
 
 @main.command()
@@ -220,6 +224,21 @@ def cell(name, drive, no_views):
     for k in ("gds", "cdl_committed", "lef_committed", "verilog_committed"):
         if k in r:
             click.echo(f"  {k.split('_')[0]:8} {r[k]}")
+
+
+# --- proof: the SPICE proof of each cell -----------------------------------------------------------
+
+@main.command(context_settings={"ignore_unknown_options": True})
+@click.argument("benches", nargs=-1)
+@click.option("--md", type=click.Path(), default=None,
+              help="also write this Markdown table (reports/cells.md), with the last `fimora check`'s sign-off")
+def proof(benches, md):
+    """SPICE proofs of the cells (function, rise/fall, vernier step, setup/hold, PFD dead zone, ...)."""
+    from . import proofs
+    bad = [b for b in benches if b not in proofs.BENCHES]
+    if bad:
+        raise FimoraError(f"unknown bench(es) {', '.join(bad)}: valid benches are {', '.join(proofs.BENCHES)}")
+    proofs.main(list(benches) + (["--md", md] if md else []))
 
 
 # --- check: the sign-off gate ---------------------------------------------------------------------

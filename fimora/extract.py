@@ -1,6 +1,6 @@
 """Parasitic extraction of a cell's GDS: Magic (the kit's ihp-sg13g2.magicrc, R and C) by
 default, klayout-pex (`--pex kpex`, its own Python 3.12 venv, `make kpex`) as the alternative.
-Output stays in build/extract/<tool>/<cell>/; the subckt keeps the cell's name."""
+Output stays in build/extract/<tool>/<cell>-<hash of the GDS>/; the subckt keeps the cell's name."""
 from __future__ import annotations
 
 import os
@@ -34,16 +34,24 @@ quit -noprompt
 """
 
 
-def netlist_path(cell: str, tool: str = "magic") -> Path:
-    return _pdk.BUILD / "extract" / tool / cell / f"{cell}_pex.spice"
+def _digest(gds: Path) -> str:
+    import hashlib
+    return hashlib.sha256(Path(gds).read_bytes()).hexdigest()[:12]
 
 
 def extract(cell: str, gds: Path, tool: str = "magic", cdl: Path | None = None) -> Path:
-    """Extract `cell` from `gds`; returns the netlist (written to a temp name, then renamed)."""
+    """Extract `cell` from `gds`; returns the netlist. Keyed by the GDS's content: the same layout
+    is extracted once (build/extract/<tool>/<cell>-<hash>/), and every run works in a folder of its
+    own, so parallel extractions of one cell never share files (the netlist is renamed into place)."""
     if tool not in TOOLS:
         raise FimoraError(f"unknown extractor '{tool}': valid are {', '.join(TOOLS)}")
-    out = _pdk.build_dir("extract", tool, cell)
-    final = netlist_path(cell, tool)
+    import shutil
+    import tempfile
+    home = _pdk.build_dir("extract", tool, f"{cell}-{_digest(gds)}")
+    final = home / f"{cell}_pex.spice"
+    if final.exists():
+        return final
+    out = Path(tempfile.mkdtemp(prefix="run-", dir=home))
     t0 = time.time()
     if tool == "magic":
         rc = _pdk.kit() / "libs.tech/magic/ihp-sg13g2.magicrc"
@@ -56,6 +64,7 @@ def extract(cell: str, gds: Path, tool: str = "magic", cdl: Path | None = None) 
         if not tmp.exists() or not re.search(rf"^\.subckt {re.escape(cell)}\b", tmp.read_text(), re.M | re.I):
             raise FimoraError(f"magic extraction of {cell} failed: see {out / 'magic.log'}")
         os.replace(tmp, final)
+        shutil.copy(out / "magic.log", home / "magic.log")
     else:
         kpex = KPEX_VENV / "bin/kpex"
         if not kpex.exists():
@@ -72,7 +81,8 @@ def extract(cell: str, gds: Path, tool: str = "magic", cdl: Path | None = None) 
         if p.returncode != 0 or not found:
             raise FimoraError(f"kpex extraction of {cell} failed: see {out / 'kpex.log'}")
         _pdk.atomic_write(final, found[-1].read_text())
-    (out / "seconds").write_text(f"{time.time() - t0:.2f}\n")
+    (home / "seconds").write_text(f"{time.time() - t0:.2f}\n")
+    shutil.rmtree(out, ignore_errors=True)
     return final
 
 

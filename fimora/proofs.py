@@ -17,8 +17,6 @@ Benches (each returns a dict of figures; `table()` turns them into reports/cells
 """
 from __future__ import annotations
 
-import itertools
-import re
 import sys
 
 from . import bench, pdk as _pdk, spice
@@ -227,14 +225,28 @@ def dcocap(corner: str = "typ") -> dict:
 # ---------------------------------------------------------------------------------------------
 # vernier pair
 
-def vernier(corners=("typ", "slow", "fast")) -> dict:
+def extracted_netlist(name: str):
+    """(netlist text, ports) of the generated cell, Magic-extracted (R and C), from build/cells
+    (generated first if it is not there)."""
+    from . import extract
+    from .views.cellviews import build_cell
+    gds = _pdk.BUILD / "cells" / name / f"{name}.gds"
+    if not gds.exists():
+        gds = build_cell(name, views=False)["gds"]
+    net = extract.extract(name, gds)
+    return net.read_text(), extract.ports(net, name)
+
+
+def vernier(corners=("typ", "slow", "fast"), extracted: bool = False) -> dict:
+    """FO4 delays of the pair and the step between them, per corner, on the CDL or (extracted=True)
+    on the extracted layouts (each driving four extracted copies of itself)."""
     out = {}
+    subs = {n: extracted_netlist(n) if extracted else (bench.subckt(_cell(n)), _cell(n).pins)
+            for n in ("tdc_vfast", "tdc_vslow")}
     for co in corners:
         r = {}
-        for n in ("tdc_vfast", "tdc_vslow"):
-            cell = _cell(n)
-            a = arcs(bench.subckt(cell), n, cell.pins, [("A", "A", "X", {}, False)], co)["A"]
-            r[n] = a
+        for n, (sub, ports) in subs.items():
+            r[n] = arcs(sub, n, ports, [("A", "A", "X", {}, False)], co)["A"]
         mf, ms = sum(r["tdc_vfast"]) / 2, sum(r["tdc_vslow"]) / 2
         out[co] = {"fast_ps": r["tdc_vfast"], "slow_ps": r["tdc_vslow"], "step_ps": ms - mf,
                    "step_rise_ps": r["tdc_vslow"][0] - r["tdc_vfast"][0], "step_fall_ps": r["tdc_vslow"][1] - r["tdc_vfast"][1]}
@@ -327,22 +339,15 @@ def flop_kit(corner: str = "typ") -> dict:
 
 
 def kit_liberty_setup() -> dict:
-    """Setup of sg13g2_dfrbp_1 D at typ from the kit Liberty (50 ps class slews: first table entry)."""
+    """Setup and hold of sg13g2_dfrbp_1 D at typ from the kit Liberty, interpolated at 50 ps
+    D and CLK slews (the bench's)."""
     from .char import libparse
-    path = _pdk.stdcell() / "lib" / spice.corner("typ").lib_name
-    text = path.read_text()
-    i = text.index("cell (\"sg13g2_dfrbp_1\")") if "cell (\"sg13g2_dfrbp_1\")" in text else text.index("sg13g2_dfrbp_1")
-    blk = text[i:i + 60000]
+    lib = libparse.load(_pdk.stdcell() / "lib" / spice.corner("typ").lib_name)
     out = {}
-    for kind in ("setup_rising", "hold_rising"):
-        j = blk.find(f"timing_type : \"{kind}\"")
-        if j < 0:
-            j = blk.find(f"timing_type : {kind}")
-        seg = blk[j:j + 3000]
-        for edge in ("rise_constraint", "fall_constraint"):
-            k = seg.find(edge)
-            vals = re.search(r"values\s*\(\s*\"([^\"]+)\"", seg[k:])
-            out[f"{kind}_{edge}"] = float(vals.group(1).split(",")[0]) * 1e3
+    for pin, related, kind, _when, tabs in libparse.timing_tables(libparse.cell(lib, "sg13g2_dfrbp_1")):
+        if pin == "D" and kind in ("setup_rising", "hold_rising"):
+            for edge in ("rise_constraint", "fall_constraint"):
+                out[f"{kind}_{edge}"] = libparse.interp(tabs[edge], SLEW_PS / 1e3, SLEW_PS / 1e3) * 1e3
     return out
 
 
@@ -458,13 +463,47 @@ def pfd(corner: str = "typ", errors=PFD_ERRORS_PS) -> dict:
 
 # ---------------------------------------------------------------------------------------------
 
-NEW_CELLS = ("pfd_x1", "bbpd_x1", "xorpd_x1", "xorpd_x2", "dcostg_x1", "dcostg_x2", "dcostg_x4",
-             "dcocap_x1", "dcocap_x2", "dcocap_x4", "tdc_vfast", "tdc_vslow", "tdc_samp")
-BENCHES = ("xorpd_x1", "xorpd_x2", "dcostg_x1", "dcostg_x2", "dcostg_x4", "dcocap", "vernier", "tdc_samp",
-           "bbpd_x1", "pfd_x1")
+# ---------------------------------------------------------------------------------------------
+# the first six: delay cells, clock buffers, majority-3
+
+BUFFERS = {"tdc_dly_x1": "sg13g2_dlygate4sd1_1", "tdc_dly_x2": "sg13g2_dlygate4sd1_1",
+           "ckbuf_x4": "sg13g2_buf_4", "ckbuf_x8": "sg13g2_buf_8", "ckbuf_x16": "sg13g2_buf_16"}
+
+
+def buffer_cell(name: str, corner: str = "typ") -> dict:
+    """Truth table, and FO4 rise/fall (50 ps input slew) of the cell's CDL beside its kit peer on
+    the same bench (the kit netlist read in place)."""
+    cell = _cell(name)
+    tt = bench.truth_table(cell, corner)
+    r = bench.rise_fall(cell, corner)
+    k = bench.rise_fall_kit(BUFFERS[name], corner)
+    return {"truth_ok": all(sim == exp for row in tt.values() for sim, exp in row.values()),
+            "rise_ps": r.rise_ps, "fall_ps": r.fall_ps, "mismatch_pct": r.mismatch_pct,
+            "kit": BUFFERS[name], "kit_rise_ps": k.rise_ps, "kit_fall_ps": k.fall_ps,
+            "kit_mismatch_pct": k.mismatch_pct}
+
+
+def maj3(corner: str = "typ") -> dict:
+    """Truth table and the FO4 delay of each input's arc (the other two inputs at 0 and 1: the
+    only states in which X follows it)."""
+    cell = _cell("maj3")
+    tt = bench.truth_table(cell, corner)
+    arcs_ = []
+    for a, (o1, o2) in (("A", ("B", "C")), ("B", ("A", "C")), ("C", ("A", "B"))):
+        arcs_.append((a, a, "X", {o1: "VDD", o2: "VSS"}, False))
+    d = arcs(bench.subckt(cell), "maj3", cell.pins, arcs_, corner)
+    return {"truth_ok": all(sim == exp for row in tt.values() for sim, exp in row.values()), "arcs": d}
+
+
+BENCHES = tuple(BUFFERS) + ("maj3", "xorpd_x1", "xorpd_x2", "dcostg_x1", "dcostg_x2", "dcostg_x4", "dcocap",
+                            "vernier", "tdc_samp", "bbpd_x1", "pfd_x1")
 
 
 def run_bench(w: str) -> dict:
+    if w in BUFFERS:
+        return buffer_cell(w)
+    if w == "maj3":
+        return maj3()
     if w.startswith("xorpd"):
         return xorpd(w)
     if w.startswith("dcostg"):
@@ -472,7 +511,7 @@ def run_bench(w: str) -> dict:
     if w == "dcocap":
         return dcocap()
     if w == "vernier":
-        return vernier()
+        return {"cdl": vernier(), "extracted": vernier(extracted=True)}
     if w == "tdc_samp":
         return {"samp": flop_cell("tdc_samp"), "kit": flop_kit(), "kit_lib": kit_liberty_setup()}
     if w == "bbpd_x1":
@@ -482,22 +521,14 @@ def run_bench(w: str) -> dict:
     raise SystemExit(f"fimora.proofs: unknown bench {w} (benches: {', '.join(BENCHES)})")
 
 
-def signoff_cell(name: str) -> dict:
-    """Layout, kit DRC and kit LVS of one cell in build/proofs/<cell>/."""
-    from . import cells, signoff
-    from .cells.base import write_gds
-    d = _pdk.build_dir("proofs", name)
-    c = cells.get(name)
-    top = c.create_layout()
-    write_gds(top, d / f"{name}.gds")
-    (d / f"{name}.cdl").write_text(c.create_netlist())
-    drc = signoff.drc(d / f"{name}.gds", d / "drc")
-    lvs = signoff.lvs(d / f"{name}.gds", d / f"{name}.cdl", d / "lvs")
-    import klayout.db as kdb
-    li = top.layout().find_layer(10, 0)
-    m2 = li is not None and not kdb.Region(top.begin_shapes_rec(li)).is_empty()
-    return {"sites": c.sites, "width": c.width_um, "drc": "clean" if drc.clean else drc.violations,
-            "lvs": "match" if lvs.match else "MISMATCH", "metal2": m2}
+def signoff_results() -> dict:
+    """The last full `fimora check` (build/signoff/results.json): {cell: {sites, width, drc, lvs}}."""
+    import json
+    path = _pdk.BUILD / "signoff" / "results.json"
+    if not path.exists():
+        from .errors import FimoraError
+        raise FimoraError(f"{path} not found: run `fimora check` first (the table shows its sign-off)")
+    return json.loads(path.read_text())
 
 
 def _f(x, n=1):
@@ -517,9 +548,20 @@ def table(res: dict, so: dict) -> str:
         ks = signoff.kit_sites(peer) if c.kit_peer else None
         area = f"{s['sites']} / {s['width'] * H:.2f}" if s else "-"
         kit = f"{peer} ({ks} / {ks * 0.48 * H:.2f})" if ks else peer
-        drc_lvs = f"{s.get('drc', '-')} / {s.get('lvs', '-')}" + (" (Metal2)" if s.get("metal2") else "")
+        drc_lvs = f"{s.get('drc', '-')} / {s.get('lvs', '-')}"
         rows.append(f"| {name} | {area} | {kit} | {drc_lvs} | {proof} |")
 
+    for n in BUFFERS:
+        if n in res:
+            r = res[n]
+            row(n, f"truth table {'ok' if r['truth_ok'] else 'FAIL'}; FO4 rise/fall {_f(r['rise_ps'])}/{_f(r['fall_ps'])} ps "
+                   f"({r['mismatch_pct']:.2f} %); {r['kit']} on the same bench {_f(r['kit_rise_ps'])}/"
+                   f"{_f(r['kit_fall_ps'])} ps ({r['kit_mismatch_pct']:.1f} %)")
+    if "maj3" in res:
+        r = res["maj3"]
+        a = ", ".join(f"{k} {_f(v[0])}/{_f(v[1])}" for k, v in r["arcs"].items())
+        row("maj3", f"truth table {'ok' if r['truth_ok'] else 'FAIL'}; FO4 rise/fall per input (ps): {a}; "
+                    "kit: no majority cell (a2o1 + and2, or three nand2 + nand3)")
     if "pfd_x1" in res:
         r = res["pfd_x1"]
         lo, hi = r["gain_small"]
@@ -555,12 +597,16 @@ def table(res: dict, so: dict) -> str:
                    f"{r['ratio']:.4f} x x1; ring of 5 dcostg_x1 with it on node 0: {r['ring_mhz_off']:.0f} -> "
                    f"{r['ring_mhz_on']:.0f} MHz (step {r['step_mhz']:.1f} MHz, {r['step_pct']:.2f} %)")
     if "vernier" in res:
-        r = res["vernier"]
-        steps = ", ".join(f"{co} {r[co]['step_ps']:.2f}" for co in r)
-        t = r["typ"]
-        row("tdc_vfast", f"FO4 rise/fall {_f(t['fast_ps'][0])}/{_f(t['fast_ps'][1])} ps at typ; step to tdc_vslow (ps): {steps}")
-        row("tdc_vslow", f"FO4 rise/fall {_f(t['slow_ps'][0])}/{_f(t['slow_ps'][1])} ps at typ; step (rise/fall) "
-                         f"{t['step_rise_ps']:.2f}/{t['step_fall_ps']:.2f} ps at typ")
+        r, x = res["vernier"]["cdl"], res["vernier"]["extracted"]
+        steps = ", ".join(f"{co} {x[co]['step_ps']:.2f}" for co in x)
+        steps_cdl = ", ".join(f"{co} {r[co]['step_ps']:.2f}" for co in r)
+        t, xt = r["typ"], x["typ"]
+        row("tdc_vfast", f"extracted FO4 rise/fall {_f(xt['fast_ps'][0])}/{_f(xt['fast_ps'][1])} ps at typ (CDL "
+                         f"{_f(t['fast_ps'][0])}/{_f(t['fast_ps'][1])}); step to tdc_vslow, extracted (ps): {steps}; "
+                         f"on the CDL: {steps_cdl}")
+        row("tdc_vslow", f"extracted FO4 rise/fall {_f(xt['slow_ps'][0])}/{_f(xt['slow_ps'][1])} ps at typ (CDL "
+                         f"{_f(t['slow_ps'][0])}/{_f(t['slow_ps'][1])}); step rise/fall {xt['step_rise_ps']:.2f}/"
+                         f"{xt['step_fall_ps']:.2f} ps at typ, extracted")
     if "tdc_samp" in res:
         r, k, lib = res["tdc_samp"]["samp"], res["tdc_samp"]["kit"], res["tdc_samp"]["kit_lib"]
         row("tdc_samp", f"setup D rise / fall {r['setup_rise']:.1f} / {r['setup_fall']:.1f} ps, hold "
@@ -571,7 +617,7 @@ def table(res: dict, so: dict) -> str:
                         f"{k['window_fall']:.1f} ps (Liberty setup {lib['setup_rising_rise_constraint']:.1f} / "
                         f"{lib['setup_rising_fall_constraint']:.1f} ps)")
     head = ["# PLL/TDC cells", "",
-            "Made by `python -m fimora.proofs --md reports/cells.md` (fimora/proofs.py): every cell laid out by "
+            "Made by `fimora proof --md reports/cells.md` (fimora/proofs.py): every cell laid out by "
             "the engine, signed off with the kit's DRC (`--no_density`, extra rules on) and LVS, and its CDL "
             "simulated in ngspice with the kit models (`mos_tt`, 1.2 V, 25 C unless a corner is named). Delays "
             f"50 % to 50 %, input slews {SLEW_PS:.0f} ps (20-80 %), FO4 = four copies of the cell. Flop constraints by "
@@ -589,22 +635,20 @@ def main(argv=None):
     from concurrent.futures import ProcessPoolExecutor
     ap = argparse.ArgumentParser(prog="python -m fimora.proofs")
     ap.add_argument("benches", nargs="*", help=f"benches to run (default all: {', '.join(BENCHES)})")
-    ap.add_argument("--md", help="also lay out and sign off the cells and write this Markdown table")
+    ap.add_argument("--md", help="also write this Markdown table (with the sign-off of the last `fimora check`)")
     ap.add_argument("--jobs", type=int, default=0)
     a = ap.parse_args(argv)
     what = a.benches or list(BENCHES)
     import os
     jobs = a.jobs or os.cpu_count() or 2
-    res, so = {}, {}
+    so = signoff_results() if a.md else {}
+    res = {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {w: ex.submit(run_bench, w) for w in what}
-        sfuts = {n: ex.submit(signoff_cell, n) for n in NEW_CELLS} if a.md else {}
-        for w, f in futs.items():
+        for i, (w, f) in enumerate(futs.items(), 1):
             res[w] = f.result()
-            print(w, json.dumps(res[w], default=lambda x: round(x, 3) if isinstance(x, float) else str(x)), flush=True)
-        for n, f in sfuts.items():
-            so[n] = f.result()
-            print("signoff", n, so[n], flush=True)
+            print(f"[{i}/{len(futs)}] {w}", json.dumps(res[w], default=lambda x: round(x, 3) if isinstance(x, float) else str(x)),
+                  flush=True)
     if a.md:
         _pdk.atomic_write(a.md, table(res, so))
         print(f"written {a.md}", file=sys.stderr)

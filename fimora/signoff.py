@@ -224,7 +224,20 @@ def gate(names: list, arrays: bool = True, jobs: int = 0, progress=print) -> dic
                          f"{'clean' if d.clean else d.violations} ({sec:.0f} s)")
     results.sort(key=lambda r: r.name)
     arr.sort()
+    _save_results(results)
     return {"cells": results, "arrays": arr}
+
+
+def _save_results(results: list):
+    """build/signoff/results.json: the verdict of each cell signed off so far (reports read it)."""
+    import json
+    path = _pdk.BUILD / "signoff" / "results.json"
+    old = json.loads(path.read_text()) if path.exists() else {}
+    for r in results:
+        old[r.name] = {"sites": r.sites, "width": r.width,
+                       "drc": "clean" if r.drc and r.drc.clean else (r.drc.violations if r.drc else r.error),
+                       "lvs": "match" if r.lvs and r.lvs.match else ("MISMATCH" if r.lvs else "-")}
+    _pdk.atomic_write(path, json.dumps(old, indent=1, sort_keys=True) + "\n")
 
 
 def kit_sites(name: str) -> int | None:

@@ -6,6 +6,32 @@ import pytest
 from fimora import bench, cells, proofs
 
 
+@pytest.mark.parametrize("name", list(proofs.BUFFERS))
+def test_buffer_function_and_rise_fall_beside_the_kit(name):
+    """CDL bench: A -> X follows, and rise/fall closer than the kit peer's on the same bench."""
+    r = proofs.buffer_cell(name)
+    assert r["truth_ok"]
+    assert r["mismatch_pct"] < 3 and r["mismatch_pct"] < r["kit_mismatch_pct"], r
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", [n for n in cells.names() if cells.get(n).matched])
+def test_matched_cell_rise_equals_fall_after_extraction(name):
+    """The generated layout, Magic-extracted (R and C), FO4 of extracted copies, 50 ps slew, typ:
+    |rise - fall| <= 1 % of the mean (issue 3's target), at the committed kp."""
+    from fimora import balance
+    from fimora.cells.stages import balance as kp
+    rise, fall = balance._extracted(name, kp(name))
+    assert abs(rise - fall) / ((rise + fall) / 2) <= 0.01, (name, rise, fall)
+
+
+def test_maj3_truth_table_and_arcs():
+    r = proofs.maj3()
+    assert r["truth_ok"]
+    d = r["arcs"]
+    assert set(d) == {"A", "B", "C"} and all(20 < v < 300 for pair in d.values() for v in pair), d
+
+
 @pytest.mark.parametrize("name", ["xorpd_x1", "xorpd_x2"])
 def test_xorpd_truth_table(name):
     tt = bench.truth_table(cells.get(name))
@@ -58,10 +84,14 @@ def test_vernier_step_typ():
 
 
 @pytest.mark.slow
-def test_vernier_step_all_corners():
-    r = proofs.vernier()
+def test_vernier_step_all_corners_extracted():
+    """The designed step holds on the extracted layouts (same footprint, same devices) at every corner."""
+    r = proofs.vernier(extracted=True)
     for co in ("typ", "slow", "fast"):
         assert 0.5 < r[co]["step_ps"] <= 8, (co, r[co])
+        assert r[co]["step_rise_ps"] > 0 and r[co]["step_fall_ps"] > 0, (co, r[co])
+    from fimora.cells.charspec import _width          # the generated GDS's outline (vernier made them)
+    assert _width("tdc_vfast") == _width("tdc_vslow")
 
 
 def test_flops_are_ff():

@@ -6,13 +6,12 @@ what proves the two agree. Subclasses set name, pins, devices, sticks, function 
 """
 from __future__ import annotations
 
-import hashlib
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from ..layout import build, tech as _tech
-from ..layout.place import Device, place
+from ..layout.place import place
 
 
 @dataclass
@@ -52,6 +51,8 @@ class Cell:
     # measured: no placement of this cell routes in Metal1 and poly alone, so skip trying (a speed
     # hint only: the cell routes the same without it, after the Metal1 attempts fail)
     needs_metal2: bool = False
+    # characterisation of an event-driven cell with no ff model (fimora.char.spec.CellSpec.events)
+    events: dict = field(default_factory=dict)
 
     # ---- netlist view -------------------------------------------------------------
     @property
@@ -136,13 +137,12 @@ def _u(x_um: float) -> str:
 
 def write_gds(cell: db.Cell, path) -> None:
     """Deterministic GDS: no timestamps, so the same cell gives the same bytes."""
-    from ..pdk import atomic_write
     opt = db.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.gds2_write_timestamps = False
     opt.clear_cells()
     opt.add_cell(cell.cell_index())
-    import tempfile, os
+    import os
     from pathlib import Path
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

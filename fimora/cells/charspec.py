@@ -22,7 +22,8 @@ def spec(cell, pex: str = "magic") -> CellSpec:
     from ..layout.tech import row
     net = netlist(cell.name, pex)
     ports = extract.ports(net, cell.name)
-    pins = {p: Pin(p, "input", clock=(p == cell.clock)) for p in cell.inputs}
+    ev_clocks = {k.split(">")[0] for k in cell.events}
+    pins = {p: Pin(p, "input", clock=(p == cell.clock or p in ev_clocks)) for p in cell.inputs}
     ff = getattr(cell, "ff", None) or None
     for o in cell.outputs:
         fn = cell.function.get(o)
@@ -45,7 +46,8 @@ def spec(cell, pex: str = "magic") -> CellSpec:
             arcs.append(Arc(ff["next_state"], ff["clocked_on"], c))
     area = round(cell.width_um * row().height, 4) if hasattr(cell, "width_um") else \
         round(_width(cell.name) * row().height, 4)
-    return CellSpec(cell.name, str(net), cell.name, ports, pins, kind, arcs, area, None, seq, {}, "fimora").check()
+    return CellSpec(cell.name, str(net), cell.name, ports, pins, kind, arcs, area, None, seq, {}, "fimora",
+                    {k: [list(map(list, prep)), rise] for k, (prep, rise) in cell.events.items()}).check()
 
 
 def _width(name: str) -> float:

@@ -90,6 +90,12 @@ PFD_UNIT_WN = 0.25
 # input order of each NAND of the REF side (first = next to the output): a routing choice
 PFD_INPUT_ORDER = {"G1": ["r", "U"], "G2": ["n1", "n3"], "G3": ["n2", "RSD"], "GU": ["n1", "n2", "RSD"]}
 
+# how `fimora char` reaches each arc: both inputs up and down again clears UP and DN (from any
+# power-up state); then REF rising sets UP, or, with UP set, FB rising resets it (and DN mirrored)
+_CLEAR = [("REF", 1), ("FB", 1), ("REF", 0), ("FB", 0)]
+PFD_EVENTS = {"REF>UP": (_CLEAR, True), "FB>DN": (_CLEAR, True),
+              "FB>UP": (_CLEAR + [("REF", 1)], False), "REF>DN": (_CLEAR + [("FB", 1)], False)}
+
 PFD_VERILOG = """  reg up_r = 1'b0, dn_r = 1'b0;
   assign UP = up_r;
   assign DN = dn_r;
@@ -158,7 +164,7 @@ def pfd_x1() -> Cell:
                 [Arc("REF", "UP", "positive_unate", "rising_edge"), Arc("FB", "DN", "positive_unate", "rising_edge"),
                  Arc("FB", "UP", "negative_unate", "rising_edge"), Arc("REF", "DN", "negative_unate", "rising_edge")],
                 kind="sequential", clock="REF", alt_sticks=[(v[1], v[2]) for v in variants[1:]],
-                verilog_body=PFD_VERILOG, n_top="outer",
+                verilog_body=PFD_VERILOG, n_top="outer", events=PFD_EVENTS,
                 strap=True, needs_metal2=True, description="NAND-reset phase-frequency detector: two NAND-latch flops (four NANDs each, "
                             "MC4044 type) set by REF / FB rising, reset together by NAND(UP, DN)")
 

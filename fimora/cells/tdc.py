@@ -28,8 +28,10 @@ VERNIER_W, VERNIER_L = 0.30, 0.13
 
 def _vernier(name: str, slow: bool) -> Cell:
     beta, stage = ratios()
-    kp = balance(name)
-    devs, _ = buffer("", 1, kp)          # N1/P1: A -> n1, N2/P2: n1 -> X
+    # one kp for the pair (balanced on tdc_vslow): identical devices, so the only difference
+    # between the two is the load unit, and the step is the designed one
+    kp = balance("tdc_vslow")
+    devs, sticks = buffer("", 1, kp)     # N1/P1: A -> n1, N2/P2: n1 -> X (fingers as the widths need)
     if slow:      # gate capacitance on the output
         nl = D("NL", "n", "VSS", "X", "VSS", VERNIER_W, VERNIER_L)
         pl = D("PL", "p", "VDD", "X", "VDD", VERNIER_W, VERNIER_L)
@@ -37,12 +39,17 @@ def _vernier(name: str, slow: bool) -> Cell:
         nl = D("NL", "n", "VDD", "VSS", "VDD", VERNIER_W, VERNIER_L)
         pl = D("PL", "p", "VSS", "VDD", "VSS", VERNIER_W, VERNIER_L)
     devs = devs + [nl, pl]
-    p = f"{pl.d} PL {pl.d} | X P2 VDD P1 n1"
-    n = f"{nl.d} NL {nl.d} | X N2 VSS N1 n1"
-    alt = [(f"X P2 VDD P1 n1 | {pl.d} PL {pl.d}", f"X N2 VSS N1 n1 | {nl.d} NL {nl.d}")]
+    load_p, load_n = f"{pl.d} PL {pl.d}", f"{nl.d} NL {nl.d}"
+    # the load unit after a diffusion break, on either side of the buffer (the buffer mirrored so
+    # that its output X faces the load), for each of the buffer's own placements
+    variants = []
+    for bp, bn in sticks:
+        rp, rn = " ".join(bp.split()[::-1]), " ".join(bn.split()[::-1])
+        variants += [(f"{load_p} | {rp}", f"{load_n} | {rn}"), (f"{bp} | {load_p}", f"{bn} | {load_n}")]
+    (p, n), alt = variants[0], variants[1:]
     what = "its load unit on the inner node" if slow else "its load unit tied off"
     return Cell(name, ["A"], ["X"], devs, p, n, {"X": "A"}, [Arc("A", "X", "positive_unate")],
-                alt_sticks=alt, matched=True, kit_peer="sg13g2_dlygate4sd1_1",
+                alt_sticks=alt, matched=slow, kit_peer="sg13g2_dlygate4sd1_1",
                 strap=True, description=f"TDC vernier {'slow' if slow else 'fast'} buffer: two inverters, {what} "
                             f"({VERNIER_W} x {VERNIER_L} um NMOS + PMOS); same footprint as its twin")
 

@@ -733,6 +733,64 @@ class Characteriser:
         self.res.power.append({"pin": out, "related_pin": clk, "when": arc.when, "tables": {
             "rise_power": _tab(slews, loads, tab["rise_power"]), "fall_power": _tab(slews, loads, tab["fall_power"])}})
 
+    # ---- event arcs (cells without an ff model: the PFD) ----------------------------------------
+    def event_arc(self, arc):
+        """One output edge per table point: every input low, the prep edges (fast, a window apart)
+        set the state, then the related pin rises with the table's slew and the output makes the
+        edge the spec names (only that edge's tables are written)."""
+        out, pin = arc.pin, arc.related_pin
+        prep, out_rise = self.spec.events[f"{pin}>{out}"]
+        b = self.b
+        loads = load_index(self.spec, out, self.st)
+        slews = self.st.slews
+        d_key, t_key, p_key = (("cell_rise", "rise_transition", "rise_power") if out_rise else
+                               ("cell_fall", "fall_transition", "fall_power"))
+        tab = {k: np.zeros((len(slews), len(loads))) for k in (d_key, t_key, p_key)}
+        hist = {}
+        fast = self.st.fast * NS
+        for i, sl in enumerate(slews):
+            for j, c in enumerate(loads):
+                for attempt in range(4):
+                    w = self.window_guess(sl, c, hist) * (3 ** attempt) + 0.3e-9
+                    waves = {p: Wave(0) for p in b.ins}
+                    level = {p: 0 for p in b.ins}
+                    t = 0.3e-9
+                    for p_, lv in prep:
+                        if level[p_] != lv:
+                            waves[p_].edge(t, lv == 1, fast, True)
+                            level[p_] = lv
+                            t += max(0.4e-9, w)       # each prep edge settles into the load
+                    if level[pin] != 0:
+                        raise FimoraError(f"{self.spec.name}: event {pin}>{out} must leave {pin} low before its edge")
+                    t1 = max(t, 0.6e-9 + w) + b.before(sl)
+                    waves[pin].edge(t1, True, sl * NS)
+                    tstop = t1 + w
+                    s1 = t1 - b.before(sl)
+                    ld = {o: (c if o == out else self.b.min_load[o]) for o in self.b.outs}
+                    meas = [b.m_delay(pin, True, out, out_rise, s1), b.m_trans(out, out_rise, s1),
+                            b.m_supply(s1, tstop), b.m_ground(s1, tstop), b.m_charge(pin, s1, t1)]
+                    for o in self.b.outs:
+                        meas += [b.m_at(o, s1), b.m_at(o, tstop)]
+                    r = b.tran(waves, ld, tstop, meas, b.tmax(w))
+                    d, tr, e, g, q = r[:5]
+                    vs = {o: r[5 + 2 * k: 7 + 2 * k] for k, o in enumerate(self.b.outs)}
+                    end = vs[out][1]
+                    settled = end is not None and abs(end - (self.vdd if out_rise else 0.0)) < 0.01 * self.vdd
+                    if None not in r and settled:
+                        break
+                else:
+                    raise FimoraError(f"{self.spec.name}: {pin}->{out} did not settle (slew {sl}, load {c})")
+                tab[d_key][i, j], tab[t_key][i, j] = d / NS, tr / NS / self.st.derate
+                tab[p_key][i, j] = b.energy(e, g, ld, {o: vs[o][0] for o in vs}, {o: vs[o][1] for o in vs})
+                self.caps[pin]["rise"].append(b.cap(q))
+                self.learn(hist, c, d, tr, first=j == 0)
+        self.res.timing.append({"pin": out, "related_pin": pin, "timing_type": arc.timing_type,
+                                "timing_sense": arc.timing_sense or "non_unate", "when": arc.when,
+                                "sdf_edges": arc.sdf_edges,
+                                "tables": {k: _tab(slews, loads, tab[k]) for k in (d_key, t_key)}})
+        self.res.power.append({"pin": out, "related_pin": pin, "when": arc.when,
+                               "tables": {p_key: _tab(slews, loads, tab[p_key])}})
+
     # ---- asynchronous clear / preset ------------------------------------------------------------
     def _async_info(self, pin):
         seq = self.spec.seq
@@ -1121,6 +1179,8 @@ class Characteriser:
                 if spec.seq is not None:
                     raise FimoraError(f"{spec.name}: transparent-latch D->Q arcs are not characterised yet")
                 self.comb_arc(arc)
+            elif tt in ("rising_edge", "falling_edge") and f"{arc.related_pin}>{arc.pin}" in spec.events:
+                self.event_arc(arc)
             elif tt in ("rising_edge", "falling_edge"):
                 self.edge_arc(arc)
             elif tt in ("clear", "preset"):

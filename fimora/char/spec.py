@@ -95,6 +95,9 @@ class CellSpec:
     seq: Sequential | None = None
     load_index: dict = field(default_factory=dict)   # output -> [pF]; default from template
     source: str = "fimora"            # "kit" or "fimora"
+    # event-driven cells with no ff/latch model (the PFD): "related>output" -> (prep, output rises):
+    # input edges that set the state before the measured rising edge of `related`, as [(pin, level)]
+    events: dict = field(default_factory=dict)
 
     # -- helpers ---------------------------------------------------------------------------
     def inputs(self) -> list:

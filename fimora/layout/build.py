@@ -4,11 +4,10 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from . import primitives as prim
 from .geom import Rect, nm
-from .place import Placement, place
+from .place import Placement
 from .route import M1, POLY, Router, Terminal
-from .tech import Tech, layer, row as _row, tech as _tech
+from .tech import Tech, layer
 
 POWER = ("VDD", "VSS")
 # negotiated routing (PathFinder): iterations, the price of a shared node and its growth per

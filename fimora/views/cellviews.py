@@ -5,8 +5,6 @@ cdl/<name>.cdl (from the sizing), lef/<name>.lef, verilog/<name>.v. Every file i
 temp name and renamed."""
 from __future__ import annotations
 
-from pathlib import Path
-
 from .. import pdk as _pdk
 from ..cells import base, get
 from . import lef, verilog

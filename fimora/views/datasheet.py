@@ -144,3 +144,39 @@ def render(name: str, libs: dict, gds: Path | None, description: str = "", sites
         fig.savefig(tmp, dpi=50, metadata={"Software": None})
         tmp.replace(out_png)
     plt.close(fig)
+
+
+def main(argv=None) -> int:
+    """python -m fimora.views.datasheet [CELL ...]: one page per cell from lib/fimora_{typ,slow}.lib
+    and build/cells/<cell>/<cell>.gds; PDF in build/datasheets/, PNG in docs/datasheets/."""
+    import argparse
+    import sys
+    from .. import cells as _cells
+    ap = argparse.ArgumentParser(prog="python -m fimora.views.datasheet")
+    ap.add_argument("cells", nargs="*", help="cells (default: every fimora cell)")
+    a = ap.parse_args(argv)
+    names = a.cells or _cells.names()
+    libs = {}
+    for corner in ("typ", "slow"):
+        path = _pdk.ROOT / "lib" / f"fimora_{corner}.lib"
+        if not path.exists():
+            print(f"fimora: error: {path} not found: run `fimora char --corners typ,slow` first", file=sys.stderr)
+            return 2
+        libs[corner] = libparse.load(path)
+    for i, n in enumerate(names, 1):
+        c = _cells.get(n)
+        gds = _pdk.BUILD / "cells" / n / f"{n}.gds"
+        sites = None
+        if gds.exists():
+            import klayout.db as db
+            ly = db.Layout()
+            ly.read(str(gds))
+            sites = round(ly.cell(n).bbox_per_layer(ly.find_layer(189, 4)).width() * ly.dbu / 0.48)
+        render(n, libs, gds if gds.exists() else None, c.description, sites,
+               _pdk.build_dir("datasheets") / f"{n}.pdf", _pdk.ROOT / "docs" / "datasheets" / f"{n}.png")
+        print(f"[{i}/{len(names)}] {n}: build/datasheets/{n}.pdf, docs/datasheets/{n}.png", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
