@@ -97,6 +97,11 @@ block-kit: setup
 block: setup
 	@for b in $(BLOCKS); do $(FIMORA) block $$b --run both --cores $(BLOCK_CORES) || exit 1; done
 
+# reports/block_<design>.md (+ block_tdc32_taps.png) from the runs' summary.json; a run not done is "not run".
+.PHONY: block-report
+block-report: setup
+	$(BIN)/python -m fimora.block.report $(BLOCKS)
+
 # --- char ---
 # Characterisation (fimora char): kit proof cells at typ, and the report comparing them with the
 # kit's own Liberty (reports/char_kit.md). Results are cached per cell+corner in build/char/cache.

@@ -5,54 +5,54 @@ MNI ENB EN VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
 MPI ENB EN VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1
 MNA0 Y A n0 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE0 n0 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA0 Y A p0 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE0 p0 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA0 Y A p0 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE0 p0 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA1 Y A n1 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE1 n1 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA1 Y A p1 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE1 p1 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA1 Y A p1 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE1 p1 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA2 Y A n2 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE2 n2 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA2 Y A p2 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE2 p2 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA2 Y A p2 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE2 p2 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA3 Y A n3 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE3 n3 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA3 Y A p3 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE3 p3 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA3 Y A p3 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE3 p3 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA4 Y A n4 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE4 n4 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA4 Y A p4 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE4 p4 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA4 Y A p4 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE4 p4 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA5 Y A n5 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE5 n5 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA5 Y A p5 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE5 p5 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA5 Y A p5 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE5 p5 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA6 Y A n6 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE6 n6 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA6 Y A p6 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE6 p6 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA6 Y A p6 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE6 p6 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA7 Y A n7 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE7 n7 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA7 Y A p7 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE7 p7 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA7 Y A p7 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE7 p7 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA8 Y A n8 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE8 n8 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA8 Y A p8 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE8 p8 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA8 Y A p8 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE8 p8 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA9 Y A n9 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE9 n9 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA9 Y A p9 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE9 p9 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA9 Y A p9 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE9 p9 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA10 Y A n10 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE10 n10 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA10 Y A p10 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE10 p10 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA10 Y A p10 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE10 p10 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA11 Y A n11 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE11 n11 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA11 Y A p11 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE11 p11 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA11 Y A p11 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE11 p11 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 MNA12 Y A n12 VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
 MNE12 n12 EN VSS VSS sg13_lv_nmos w=0.455u l=0.13u ng=1 m=1
-MPA12 Y A p12 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MPE12 p12 ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MPA12 Y A p12 VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
+MPE12 p12 ENB VDD VDD sg13_lv_pmos w=0.875u l=0.13u ng=1 m=1
 .ENDS

@@ -109,10 +109,16 @@ def _extracted(name: str, kp: float):
     finally:
         stages.KP_OVERRIDE.pop(name, None)
     net = extract.extract(name, gds)
+    return extracted_rise_fall(name, net.read_text(), extract.ports(net, name))
+
+
+def extracted_rise_fall(name: str, netlist: str, ports: list) -> tuple:
+    """Rise/fall (ps) of the balanced arc on an extracted netlist, FO4 of extracted copies."""
+    from . import cells
+    cell = cells.get(name)
     c = spice.corner(CORNER)
     a, x, extra, ir, if_ = _arc(cell)
-    deck = bench._rise_fall_deck(net.read_text(), name, extract.ports(net, name), a, x, c, FANOUT, SLEW_PS,
-                                 extra, tuple(cell.outputs))
+    deck = bench._rise_fall_deck(netlist, name, ports, a, x, c, FANOUT, SLEW_PS, extra, tuple(cell.outputs))
     deck = _edges(deck, a, x, c, ir, if_)
     m = spice.run(deck, f"balance_pex_{name}").measures()
     return m["tr"] * 1e12, m["tf"] * 1e12

@@ -13,7 +13,7 @@ MACRO dcostg_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.5668 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.5642 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.315 1.57 1.915 1.62 ;
@@ -42,14 +42,14 @@ MACRO dcostg_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.8284 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.8246 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.535 1.11 2.185 1.27 ;
         RECT 1.535 1.27 1.695 1.385 ;
-        RECT 1.535 2.12 1.695 2.13 ;
+        RECT 1.535 2.115 1.695 2.13 ;
         RECT 1.535 2.13 2.185 2.29 ;
-        RECT 1.535 2.29 1.695 2.72 ;
+        RECT 1.535 2.29 1.695 2.715 ;
         RECT 1.895 1.045 2.185 1.11 ;
         RECT 1.895 1.27 2.185 1.335 ;
         RECT 1.895 2.065 2.185 2.13 ;
@@ -62,8 +62,8 @@ MACRO dcostg_x1
         RECT 2.81 1.335 3.395 1.355 ;
         RECT 3.235 1.125 3.395 1.195 ;
         RECT 3.235 1.355 3.395 1.385 ;
-        RECT 3.235 2.12 3.395 2.13 ;
-        RECT 3.235 2.29 3.395 2.72 ;
+        RECT 3.235 2.115 3.395 2.13 ;
+        RECT 3.235 2.29 3.395 2.715 ;
     END
   END Y
   PIN VDD
@@ -74,8 +74,8 @@ MACRO dcostg_x1
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
         RECT 0.685 2.165 0.845 3.56 ;
-        RECT 2.385 2.12 2.545 3.56 ;
-        RECT 4.085 2.12 4.245 3.56 ;
+        RECT 2.385 2.115 2.545 3.56 ;
+        RECT 4.085 2.115 4.245 3.56 ;
     END
   END VDD
   PIN VSS

@@ -13,7 +13,7 @@ MACRO dcostg_x2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 1.1375 LAYER Metal1 ;
+      ANTENNAGATEAREA 1.1330 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.315 1.57 1.915 1.62 ;
@@ -48,7 +48,7 @@ MACRO dcostg_x2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.6625 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.6559 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.535 1.095 1.695 1.11 ;

@@ -13,7 +13,7 @@ MACRO dcostg_x4
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 2.2900 LAYER Metal1 ;
+      ANTENNAGATEAREA 2.2477 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.315 1.57 1.915 1.62 ;
@@ -60,14 +60,14 @@ MACRO dcostg_x4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 3.3468 LAYER Metal1 ;
+    ANTENNADIFFAREA 3.2851 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.535 1.08 1.695 1.11 ;
         RECT 1.535 1.11 2.185 1.27 ;
         RECT 1.535 1.27 1.695 1.34 ;
         RECT 1.535 2.13 2.185 2.29 ;
-        RECT 1.535 2.29 1.695 2.81 ;
+        RECT 1.535 2.29 1.695 2.795 ;
         RECT 1.895 1.045 2.185 1.11 ;
         RECT 1.895 1.27 2.185 1.335 ;
         RECT 1.895 2.065 2.185 2.13 ;
@@ -76,65 +76,65 @@ MACRO dcostg_x4
         RECT 2.745 1.11 3.885 1.27 ;
         RECT 2.745 1.27 3.035 1.335 ;
         RECT 2.745 2.065 3.035 2.13 ;
-        RECT 2.745 2.13 3.31 2.21 ;
-        RECT 2.745 2.21 3.395 2.355 ;
+        RECT 2.745 2.13 3.31 2.195 ;
+        RECT 2.745 2.195 3.395 2.355 ;
         RECT 3.01 2.355 3.395 2.4 ;
         RECT 3.12 2.4 3.395 2.465 ;
         RECT 3.235 1.08 3.395 1.11 ;
         RECT 3.235 1.27 3.395 1.34 ;
-        RECT 3.235 2.465 3.395 2.81 ;
+        RECT 3.235 2.465 3.395 2.795 ;
         RECT 3.595 1.045 3.885 1.11 ;
         RECT 3.595 1.27 3.885 1.335 ;
         RECT 4.445 1.045 4.735 1.11 ;
         RECT 4.445 1.11 5.585 1.27 ;
         RECT 4.445 1.27 4.735 1.335 ;
         RECT 4.445 2.065 4.735 2.13 ;
-        RECT 4.445 2.13 5.01 2.21 ;
-        RECT 4.445 2.21 5.095 2.355 ;
+        RECT 4.445 2.13 5.01 2.195 ;
+        RECT 4.445 2.195 5.095 2.355 ;
         RECT 4.71 2.355 5.095 2.4 ;
         RECT 4.82 2.4 5.095 2.465 ;
         RECT 4.935 1.08 5.095 1.11 ;
         RECT 4.935 1.27 5.095 1.34 ;
-        RECT 4.935 2.465 5.095 2.81 ;
+        RECT 4.935 2.465 5.095 2.795 ;
         RECT 5.295 1.045 5.585 1.11 ;
         RECT 5.295 1.27 5.585 1.335 ;
         RECT 6.145 1.045 6.435 1.11 ;
         RECT 6.145 1.11 7.285 1.27 ;
         RECT 6.145 1.27 6.435 1.335 ;
         RECT 6.145 2.065 6.435 2.13 ;
-        RECT 6.145 2.13 6.71 2.21 ;
-        RECT 6.145 2.21 6.795 2.355 ;
+        RECT 6.145 2.13 6.71 2.195 ;
+        RECT 6.145 2.195 6.795 2.355 ;
         RECT 6.41 2.355 6.795 2.4 ;
         RECT 6.52 2.4 6.795 2.465 ;
         RECT 6.635 1.08 6.795 1.11 ;
         RECT 6.635 1.27 6.795 1.34 ;
-        RECT 6.635 2.465 6.795 2.81 ;
+        RECT 6.635 2.465 6.795 2.795 ;
         RECT 6.995 1.045 7.285 1.11 ;
         RECT 6.995 1.27 7.285 1.335 ;
         RECT 7.845 1.045 8.135 1.11 ;
         RECT 7.845 1.11 8.985 1.27 ;
         RECT 7.845 1.27 8.135 1.335 ;
         RECT 7.845 2.065 8.135 2.13 ;
-        RECT 7.845 2.13 8.41 2.21 ;
-        RECT 7.845 2.21 8.495 2.355 ;
+        RECT 7.845 2.13 8.41 2.195 ;
+        RECT 7.845 2.195 8.495 2.355 ;
         RECT 8.11 2.355 8.495 2.4 ;
         RECT 8.22 2.4 8.495 2.465 ;
         RECT 8.335 1.08 8.495 1.11 ;
         RECT 8.335 1.27 8.495 1.34 ;
-        RECT 8.335 2.465 8.495 2.81 ;
+        RECT 8.335 2.465 8.495 2.795 ;
         RECT 8.695 1.045 8.985 1.11 ;
         RECT 8.695 1.27 8.985 1.335 ;
         RECT 9.545 1.045 9.835 1.11 ;
         RECT 9.545 1.11 10.685 1.27 ;
         RECT 9.545 1.27 9.835 1.335 ;
         RECT 9.545 2.065 9.835 2.13 ;
-        RECT 9.545 2.13 10.11 2.21 ;
-        RECT 9.545 2.21 10.195 2.355 ;
+        RECT 9.545 2.13 10.11 2.195 ;
+        RECT 9.545 2.195 10.195 2.355 ;
         RECT 9.81 2.355 10.195 2.4 ;
         RECT 9.92 2.4 10.195 2.465 ;
         RECT 10.035 1.08 10.195 1.11 ;
         RECT 10.035 1.27 10.195 1.34 ;
-        RECT 10.035 2.465 10.195 2.81 ;
+        RECT 10.035 2.465 10.195 2.795 ;
         RECT 10.395 1.045 10.685 1.11 ;
         RECT 10.395 1.27 10.685 1.335 ;
         RECT 11.245 1.045 11.535 1.11 ;
@@ -144,11 +144,9 @@ MACRO dcostg_x4
         RECT 11.735 1.08 11.895 1.11 ;
         RECT 11.735 1.27 12.065 1.28 ;
         RECT 11.735 1.28 12.15 1.355 ;
-        RECT 11.735 2.13 12.065 2.205 ;
-        RECT 11.735 2.205 11.98 2.29 ;
-        RECT 11.735 2.29 11.895 2.81 ;
-        RECT 11.82 2.045 12.15 2.12 ;
-        RECT 11.82 2.12 12.065 2.13 ;
+        RECT 11.735 2.045 12.15 2.12 ;
+        RECT 11.735 2.12 12.065 2.205 ;
+        RECT 11.735 2.205 11.895 2.795 ;
         RECT 11.905 1.355 12.15 1.44 ;
         RECT 11.905 1.96 12.15 2.045 ;
         RECT 11.99 1.44 12.15 1.96 ;
@@ -161,13 +159,13 @@ MACRO dcostg_x4
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 12.48 4 ;
-        RECT 0.685 2.21 0.845 3.56 ;
-        RECT 2.385 2.21 2.545 3.56 ;
-        RECT 4.085 2.21 4.245 3.56 ;
-        RECT 5.785 2.21 5.945 3.56 ;
-        RECT 7.485 2.21 7.645 3.56 ;
-        RECT 9.185 2.21 9.345 3.56 ;
-        RECT 10.885 2.21 11.045 3.56 ;
+        RECT 0.685 2.195 0.845 3.56 ;
+        RECT 2.385 2.195 2.545 3.56 ;
+        RECT 4.085 2.195 4.245 3.56 ;
+        RECT 5.785 2.195 5.945 3.56 ;
+        RECT 7.485 2.195 7.645 3.56 ;
+        RECT 9.185 2.195 9.345 3.56 ;
+        RECT 10.885 2.195 11.045 3.56 ;
     END
   END VDD
   PIN VSS
@@ -223,10 +221,10 @@ MACRO dcostg_x4
       RECT 10.395 3 10.685 3.065 ;
       RECT 10.395 3.225 10.685 3.29 ;
       RECT 11.245 3 11.535 3.065 ;
-      RECT 11.245 3.065 12.37 3.225 ;
+      RECT 11.245 3.065 12.285 3.225 ;
       RECT 11.245 3.225 11.535 3.29 ;
-      RECT 12.11 3.015 12.37 3.065 ;
-      RECT 12.11 3.225 12.37 3.275 ;
+      RECT 12.025 3.015 12.285 3.065 ;
+      RECT 12.025 3.225 12.285 3.275 ;
     LAYER Metal2 ;
       RECT 0.11 1.045 0.4 1.335 ;
       RECT 0.11 2.065 0.4 2.11 ;

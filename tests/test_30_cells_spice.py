@@ -20,8 +20,7 @@ def test_matched_cell_rise_equals_fall_after_extraction(name):
     """The generated layout, Magic-extracted (R and C), FO4 of extracted copies, 50 ps slew, typ:
     |rise - fall| <= 1 % of the mean (issue 3's target), at the committed kp."""
     from fimora import balance
-    from fimora.cells.stages import balance as kp
-    rise, fall = balance._extracted(name, kp(name))
+    rise, fall = balance.extracted_rise_fall(name, *proofs.extracted_netlist(name))
     assert abs(rise - fall) / ((rise + fall) / 2) <= 0.01, (name, rise, fall)
 
 

@@ -1,6 +1,6 @@
 // fimora cell model, written by `fimora cell` from the cell description.
 // bang-bang phase detector: sense-amplifier flop sampling REF on FB rising (Q = 1: REF leads FB)
-// path delays: CDL bench at typ, 50 ps input slew, FO4 (fimora/bench.py)
+// path delays: fimora_typ.lib (50 ps input slew, FO4)
 `timescale 1ns/1ps
 `celldefine
 module bbpd_x1 (REF, FB, Q);
@@ -10,6 +10,8 @@ module bbpd_x1 (REF, FB, Q);
   reg q_r;
   assign Q = q_r;
   always @(posedge FB) q_r <= REF;
-  // not yet characterised: FB->Q
+  specify
+    (posedge FB => (Q +: REF)) = (0.3504, 0.3497);
+  endspecify
 endmodule
 `endcelldefine

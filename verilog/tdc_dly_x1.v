@@ -1,6 +1,6 @@
 // fimora cell model, written by `fimora cell` from the cell description.
 // TDC delay cell, drive x1: two inverters, PMOS scaled so rise = fall
-// path delays: CDL bench at typ, 50 ps input slew, FO4 (fimora/bench.py)
+// path delays: fimora_typ.lib (50 ps input slew, FO4)
 `timescale 1ns/1ps
 `celldefine
 module tdc_dly_x1 (A, X);
@@ -8,7 +8,7 @@ module tdc_dly_x1 (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (0.0840, 0.0822);
+    (A +=> X) = (0.1045, 0.1035);
   endspecify
 endmodule
 `endcelldefine

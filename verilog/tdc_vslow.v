@@ -1,6 +1,6 @@
 // fimora cell model, written by `fimora cell` from the cell description.
 // TDC vernier slow buffer: two inverters, its load unit on the inner node (0.3 x 0.13 um NMOS + PMOS); same footprint as its twin
-// path delays: CDL bench at typ, 50 ps input slew, FO4 (fimora/bench.py)
+// path delays: fimora_typ.lib (50 ps input slew, FO4)
 `timescale 1ns/1ps
 `celldefine
 module tdc_vslow (A, X);
@@ -8,7 +8,7 @@ module tdc_vslow (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (0.0836, 0.0898);
+    (A +=> X) = (0.1055, 0.1043);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 // fimora cell model, written by `fimora cell` from the cell description.
 // XOR phase detector x1: NAND-NAND, mirror-symmetric in A and B, rise = fall
-// path delays: CDL bench at typ, 50 ps input slew, FO4 (fimora/bench.py)
+// path delays: fimora_typ.lib (50 ps input slew, FO4)
 `timescale 1ns/1ps
 `celldefine
 module xorpd_x1 (A, B, X);
@@ -9,8 +9,8 @@ module xorpd_x1 (A, B, X);
   output X;
   assign X = A ^ B;
   specify
-    (A => X) = (0.1245, 0.1264);
-    (B => X) = (0.1245, 0.1264);
+    (A => X) = (0.1526, 0.1525);
+    (B => X) = (0.1511, 0.1511);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 // fimora cell model, written by `fimora cell` from the cell description.
 // XOR phase detector x2: NAND-NAND, mirror-symmetric in A and B, rise = fall
-// path delays: CDL bench at typ, 50 ps input slew, FO4 (fimora/bench.py)
+// path delays: fimora_typ.lib (50 ps input slew, FO4)
 `timescale 1ns/1ps
 `celldefine
 module xorpd_x2 (A, B, X);
@@ -9,8 +9,8 @@ module xorpd_x2 (A, B, X);
   output X;
   assign X = A ^ B;
   specify
-    (A => X) = (0.1178, 0.1204);
-    (B => X) = (0.1178, 0.1204);
+    (A => X) = (0.1419, 0.1436);
+    (B => X) = (0.1454, 0.1470);
   endspecify
 endmodule
 `endcelldefine

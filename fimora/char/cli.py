@@ -69,6 +69,34 @@ def main(pdk=None, kit_cells=None, fimora_cells=None, corners="typ", out_dir=Non
         sys.stderr.write(f"fimora char [{c.name}] ngspice session {s['session_seconds']:.1f} s"
                          f" (wall {s['wall']:.1f} s): {cells or 'nothing to simulate'}{cached}\n")
     sys.stderr.write(f"fimora char: {len(cs)} corner(s) in {wall:.1f} s\n")
+    if whole and not out_dir:
+        _pdk.atomic_write(_pdk.ROOT / "reports/char_time.md", time_report(cs, stats, wall))
     for p in written:
         print(p)
     return written
+
+
+def time_report(cs, stats, wall) -> str:
+    """reports/char_time.md: ngspice seconds per corner and per cell of the whole-library run."""
+    names = list(next(iter(stats.values()))["cells"]) if stats else []
+    for c in cs:
+        for n in stats[c.name]["cells"]:
+            if n not in names:
+                names.append(n)
+    L = ["# Characterisation time", "",
+         f"Made by `fimora char --corners {','.join(c.name for c in cs)}` (the whole library): one ngspice session "
+         "per corner, the corners in parallel processes, all cells' benches in each session. Seconds of ngspice "
+         "per cell (a cell taken from the cache of an earlier run of the same netlist and bench shows `cached`). "
+         "Same machine, same run: the saving against one ngspice process per table point is measured on "
+         "sg13g2_inv_1 in reports/char_kit.md.", "",
+         "| cell | " + " | ".join(f"{c.name} s" for c in cs) + " |", "|---|" + "---|" * len(cs)]
+    for n in names:
+        row = []
+        for c in cs:
+            st = stats[c.name]
+            v = st["cells"].get(n)
+            row.append(f"{v['ngspice']:.1f}" if v else ("cached" if n in st["cached"] else "-"))
+        L.append(f"| {n} | " + " | ".join(row) + " |")
+    L.append("| **session** | " + " | ".join(f"{stats[c.name]['session_seconds']:.1f}" for c in cs) + " |")
+    L += ["", f"Wall time of the whole command: {wall:.0f} s."]
+    return "\n".join(L) + "\n"

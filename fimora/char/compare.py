@@ -111,8 +111,68 @@ def report(corners=CORNERS) -> str:
     return "\n".join(L)
 
 
+def _table_mismatch(cell):
+    """Rise/fall mismatch (%) of the first delay arc over every table point: (median, worst)."""
+    arc = _main_arc(cell)
+    if not arc:
+        return None
+    _o, _r, _tt, tabs = arc
+    r, f = tabs["cell_rise"][2], tabs["cell_fall"][2]
+    m = sorted(200 * abs(a - b) / (a + b) for ra, fa in zip(r, f) for a, b in zip(ra, fa))
+    return m[len(m) // 2], m[-1]
+
+
+def _setup_table(cell):
+    """setup_rising rise/fall constraints (ps) at every 4x4 point: [(rise, fall)]."""
+    for _o, _r, tt, _w, tabs in libparse.timing_tables(cell):
+        if tt == "setup_rising" and "rise_constraint" in tabs and "fall_constraint" in tabs:
+            r, f = tabs["rise_constraint"][2], tabs["fall_constraint"][2]
+            return [(a * 1000, b * 1000) for ra, fa in zip(r, f) for a, b in zip(ra, fa)]
+    return None
+
+
+def matching(corners=CORNERS) -> str:
+    """The two matching claims over the whole tables: rise = fall (delay cells, clock buffers,
+    DCO stages, XOR) and setup for D rising = D falling (the flops), fimora beside the kit peer."""
+    from .. import cells
+    L = ["## Matching over the whole tables", "",
+         "Rise/fall mismatch 200 |rise - fall| / (rise + fall) of the first delay arc at all 49 slew x load "
+         "points (median / worst); for the flops, setup for D rising minus D falling at all 16 points.", ""]
+    for corner in corners:
+        path = _pdk.ROOT / "lib" / f"fimora_{corner}.lib"
+        if not path.exists():
+            continue
+        fim, kit = libparse.load(path), libparse.load(kit_liberty(_spice.corner(corner)))
+        L += [f"### {corner}", "", "| cell | mismatch % median / worst | kit cell | kit median / worst |",
+              "|---|---|---|---|"]
+        for name in cells.names():
+            c, peer = libparse.cell(fim, name), cells.get(name).kit_peer
+            m = _table_mismatch(c) if c is not None else None
+            if m is None or cells.get(name).kind == "sequential":
+                continue
+            km = _table_mismatch(libparse.cell(kit, peer)) if peer else None
+            L.append(f"| {name} | {m[0]:.2f} / {m[1]:.2f} | {peer or '-'} | "
+                     + (f"{km[0]:.2f} / {km[1]:.2f} |" if km else "- |"))
+        L += ["", "| flop | setup D rise - D fall, ps: at 50/50 ps, median, worst over 4x4 | kit peer, same |",
+              "|---|---|---|"]
+        for name in cells.names():
+            c, peer = libparse.cell(fim, name), cells.get(name).kit_peer
+            st = _setup_table(c) if c is not None else None
+            if not st:
+                continue
+            kst = _setup_table(libparse.cell(kit, peer)) if peer else None
+
+            def fig(g, t):
+                d = sorted(abs(a - b) for a, b in t)
+                at = _constraint(g, "setup_rising")
+                return f"{at[0] - at[1]:+.1f}, {d[len(d) // 2]:.1f}, {d[-1]:.1f}"
+            L.append(f"| {name} | {fig(c, st)} | {peer}: {fig(libparse.cell(kit, peer), kst) if kst else '-'} |")
+        L.append("")
+    return "\n".join(L)
+
+
 def main(argv=None) -> int:
-    text = report()
+    text = report() + "\n" + matching()
     _pdk.atomic_write(_pdk.ROOT / "reports/compare_kit.md", text)
     print(text)
     return 0

@@ -11,18 +11,36 @@ from . import lef, verilog
 
 
 def specify_delays(cell) -> tuple:
-    """Path delays for the Verilog model, and where they came from."""
+    """Path delays for the Verilog model, and where they came from: lib/fimora_typ.lib when the
+    cell is in it, else the quick CDL bench."""
     lib = _pdk.ROOT / "lib/fimora_typ.lib"
     if lib.exists():
-        try:
-            from ..char import liberty_read
-            d = liberty_read.arc_delays(lib, cell.name)
-            if d:
-                return d, f"{lib.name} (50 ps input slew, FO4)"
-        except (ImportError, AttributeError, KeyError):
-            pass
+        d = liberty_delays(lib, cell)
+        if d:
+            return d, f"{lib.name} (50 ps input slew, FO4)"
     from .. import bench
     return bench.arc_delays(cell), "CDL bench at typ, 50 ps input slew, FO4 (fimora/bench.py)"
+
+
+def liberty_delays(lib_path, cell, slew_ns: float = 0.05) -> dict:
+    """{(related, output): (rise_ns, fall_ns)} from the cell's Liberty tables at `slew_ns` and a
+    load of four times the related pin's capacitance (FO4); arcs with only one edge give it for both."""
+    from ..char import libparse
+    g = libparse.cell(libparse.load(lib_path), cell.name)
+    if g is None:
+        return {}
+    caps = {p.name: float(p.attr("capacitance")) for p in g.sub("pin") if p.attr("capacitance")}
+    out = {}
+    for pin, related, kind, _when, tabs in libparse.timing_tables(g):
+        if kind not in ("combinational", "rising_edge", "falling_edge") or related not in caps:
+            continue
+        load = 4 * caps[related]
+        v = {k: libparse.interp(tabs[k], slew_ns, load) for k in ("cell_rise", "cell_fall") if k in tabs}
+        if not v:
+            continue
+        rise, fall = v.get("cell_rise", v.get("cell_fall")), v.get("cell_fall", v.get("cell_rise"))
+        out[(related, pin)] = (round(rise, 4), round(fall, 4))
+    return out
 
 
 def build_cell(name: str, drive: int | None = None, views: bool = True) -> dict:
