@@ -12,7 +12,6 @@ sizing/balance.json is committed; the cell generator reads it (cells/stages.bala
 from __future__ import annotations
 
 import json
-import os
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -170,7 +169,7 @@ def balance_cell(name: str) -> dict:
 def compute(names: list, progress=print) -> dict:
     t0 = time.time()
     out = {}
-    with ProcessPoolExecutor(max_workers=max(1, min(len(names), os.cpu_count() or 2))) as ex:
+    with ProcessPoolExecutor(max_workers=max(1, min(len(names), _pdk.cpus()))) as ex:
         futs = {ex.submit(balance_cell, n): n for n in names}
         failed = []
         for i, f in enumerate(as_completed(futs), 1):

@@ -182,8 +182,8 @@ def balance(cells, write, check):
 @click.argument("design")
 @click.option("--run", "run_", type=click.Choice(["kit", "fimora", "both"]), default="both", show_default=True,
               help="kit: kit cells only; fimora: fimora cells added (needs their views)")
-@click.option("--steps", default="sim,synth,sta,flow,drc,lvs", show_default=True,
-              help="comma list of sim, synth, sta, flow, drc, lvs")
+@click.option("--steps", default="sim,synth,sta,flow,drc,lvs,xsim,report", show_default=True,
+              help="comma list of sim, synth, sta, flow, drc, lvs, xsim (extracted ngspice of the routed line), report")
 @click.option("--cores", type=int, default=2, show_default=True,
               help="NUM_CORES for ORFS (2 beat 8 on these small blocks: reports/block_flow.md)")
 @click.option("--lib", "libs", multiple=True, type=click.Path(),
@@ -206,12 +206,12 @@ def block(design, run_, steps, cores, libs, kit_dly):
 @click.option("--no-views", is_flag=True, help="build/ only: do not write the committed cdl/, lef/, verilog/")
 def cell(name, drive, no_views):
     """Generate a cell (NAME, or 'all'): GDS in build/cells/, CDL, LEF, Verilog with specify."""
-    from . import cells as _cells
+    from . import cells as _cells, pdk as _pdk
     from .views import cellviews
     if name == "all":
         from concurrent.futures import ProcessPoolExecutor, as_completed
         names = _cells.names()
-        with ProcessPoolExecutor() as ex:
+        with ProcessPoolExecutor(max_workers=_pdk.cpus()) as ex:
             futs = {ex.submit(cellviews.build_cell_summary, n, not no_views): n for n in names}
             click.echo(f"fimora cell: generating {len(names)} cells", err=True)
             for i, f in enumerate(as_completed(futs), 1):

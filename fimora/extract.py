@@ -15,23 +15,15 @@ from .errors import FimoraError
 TOOLS = ("magic", "kpex")
 KPEX_VENV = _pdk.ROOT / ".venv-kpex"
 
-MAGIC_TCL = """gds read {gds}
-load {cell}
-select top cell
-port makeall
-extract path {out}
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o {netlist}
-quit -noprompt
-"""
+def magic_tcl(gds, top: str, out, netlist, resistance: bool = True, ports: bool = True) -> str:
+    """The Magic script: read the GDS, extract `top` (C, and R with `resistance`), write SPICE.
+    ports: make every labelled net a port (a cell); a routed block keeps its own ports."""
+    s = [f"gds read {gds}", f"load {top}", "select top cell"] + (["port makeall"] if ports else [])
+    s += [f"extract path {out}"] + (["extract do resistance"] if resistance else []) + ["extract all"]
+    if resistance:
+        s += ["ext2sim labels on", "ext2sim", "extresist tolerance 10", "extresist all"]
+    s += ["ext2spice lvs", "ext2spice cthresh 0"] + (["ext2spice extresist on"] if resistance else [])
+    return "\n".join(s + [f"ext2spice -o {netlist}", "quit -noprompt"]) + "\n"
 
 
 def _digest(gds: Path) -> str:
@@ -57,7 +49,7 @@ def extract(cell: str, gds: Path, tool: str = "magic", cdl: Path | None = None) 
         rc = _pdk.kit() / "libs.tech/magic/ihp-sg13g2.magicrc"
         tmp = out / f".{cell}_pex.spice.tmp"
         script = out / "extract.tcl"
-        script.write_text(MAGIC_TCL.format(gds=Path(gds).resolve(), cell=cell, out=out, netlist=tmp))
+        script.write_text(magic_tcl(Path(gds).resolve(), cell, out, tmp))
         p = subprocess.run([_pdk.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                            cwd=out, capture_output=True, text=True, timeout=600)
         (out / "magic.log").write_text(p.stdout + p.stderr)

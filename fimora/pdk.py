@@ -80,3 +80,11 @@ def atomic_write(path: os.PathLike, data: str | bytes) -> Path:
         if tmp.exists():
             tmp.unlink()
     return path
+
+
+def cpus() -> int:
+    """Cores this process may use (its affinity, e.g. under taskset or a CI limit), at least 1."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)

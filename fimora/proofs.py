@@ -639,8 +639,7 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=0)
     a = ap.parse_args(argv)
     what = a.benches or list(BENCHES)
-    import os
-    jobs = a.jobs or os.cpu_count() or 2
+    jobs = a.jobs or _pdk.cpus()
     so = signoff_results() if a.md else {}
     res = {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:

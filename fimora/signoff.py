@@ -200,9 +200,8 @@ def check_array(centre: str, partners: list) -> tuple:
 
 def gate(names: list, arrays: bool = True, jobs: int = 0, progress=print) -> dict:
     """Sign off `names` (cells alone, then arrays). Returns {'cells': [...], 'arrays': [...]}."""
-    import os
     from concurrent.futures import ProcessPoolExecutor, as_completed
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or _pdk.cpus()
     results, arr = [], []
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(check_cell, n): n for n in names}

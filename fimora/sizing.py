@@ -251,7 +251,7 @@ def run_sweep(cell: str, c: spice.Corner, param: str, values: list[float], beta:
 def run_sweeps(cells: list[str], c: spice.Corner, param: str, values: list[float], beta: float = 1.5,
                jobs: int | None = None) -> tuple[dict, float, float]:
     """All cells' sweeps, in parallel; returns ({cell: Sweep}, ngspice seconds, wall seconds)."""
-    jobs = jobs or min(len(cells), os.cpu_count() or 1)
+    jobs = jobs or min(len(cells), _pdk.cpus())
     done: dict[str, Sweep] = {}
     t0 = time.time()
     _progress(f"{param} sweep at {c.name} ({c.section}, {c.vdd} V, {c.temp:g} C): {len(cells)} cell(s) x "

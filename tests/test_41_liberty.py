@@ -123,3 +123,26 @@ def test_fresh_characterisation_reproduces_committed_liberty(name, typ, tmp_path
             floor = 1e-3          # 1 ps / 1 fF: below it, relative errors mean nothing
             worst = max(worst, abs(x - y) / max(abs(y), floor))
     assert worst <= 0.01, f"{name}: worst difference {100 * worst:.2f} % from lib/fimora_typ.lib"
+
+
+def test_compare_kit_report_covers_every_cell_and_the_claims():
+    """reports/compare_kit.md is written from the two Liberty files: every cell, both corners,
+    the matching section with the flops' setup difference."""
+    from fimora.char import compare
+    text = compare.report() + compare.matching()
+    for corner in ("typ", "slow"):
+        assert f"## {corner} (" in text and f"### {corner}" in text
+    for n in cells.names():
+        assert f"| {n} |" in text, n
+    assert re.search(r"\| tdc_samp \| [+-]\d+\.\d, ", text)
+    assert (pdk.ROOT / "reports/compare_kit.md").read_text().strip() == (
+        compare.report() + "\n" + compare.matching()).strip(), "stale: run python -m fimora.char.compare"
+
+
+def test_datasheet_page(tmp_path):
+    """One page from the Liberty (typ and slow) and the layout: PDF and a small PNG."""
+    from fimora.views import datasheet
+    libs = {c: libparse.load(LIBS[c]) for c in ("typ", "slow")}
+    datasheet.render("tdc_dly_x1", libs, None, "delay cell", 5, tmp_path / "d.pdf", tmp_path / "d.png")
+    assert (tmp_path / "d.pdf").stat().st_size > 10_000
+    assert 10_000 < (tmp_path / "d.png").stat().st_size < 200_000

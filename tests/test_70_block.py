@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from fimora import pdk
-from fimora.block import design, flow, run as brun, sim, sta, synth
+from fimora.block import design, flow, linesim, report, run as brun, sim, sta, synth
 from fimora.errors import FimoraError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,6 +202,16 @@ def test_run_b_with_stub_liberty_maps_fimora_cells(tmp_path, stub_lib, name):
     assert s.setup_ws is not None
 
 
+@pytest.mark.parametrize("name", ["tdc32", "dcoctl"])
+def test_run_b_with_the_committed_liberty(tmp_path, name):
+    """The same with the real library (lib/fimora_typ.lib): every placed role maps, STA times it."""
+    lib = ROOT / "lib" / "fimora_typ.lib"
+    r = synth.run(name, "fimora", extra_libs=[lib], outdir=tmp_path / "syn")
+    assert r.fimora_total >= {"tdc32": 94, "dcoctl": 46}[name], r.placed
+    s = sta.run(name, [design.kit_liberty(), lib], r.netlist, tmp_path / "sta")
+    assert s.setup_ws is not None and s.setup_ws > 0
+
+
 def test_run_b_gate_fails_without_the_extra_library(tmp_path, stub_lib, run_fimora):
     with pytest.raises(FimoraError, match="maps no fimora cell"):
         synth.run("tdc32", "fimora", extra_libs=[], outdir=tmp_path / "none")
@@ -259,3 +269,136 @@ def test_tdc32_kit_run_routes_and_signs_off(tmp_path, run_fimora):
     assert len(re.findall(r"sg13g2_buf_1 \\g_line\[\d+\]\.u_dly\.fix ", routed)) == 32
     assert 40 < r["line"]["rise"]["mean"] < 120 and r["line"]["mismatch"] < 10
     assert r["sampler_clock_spread_ps"] < 30
+    # then the extracted-ngspice step on the same routed block (no second flow run)
+    p = run_fimora("block", "tdc32", "--run", "kit", "--steps", "xsim", check=False, env=_env(tmp_path), timeout=1800)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr
+    x = __import__("json").loads((tmp_path / "build/block/tdc32/kit/summary.json").read_text())["xsim"]
+    assert x["parasitics"] in ("R+C", "C") and len(x["rise"]["arrivals_ps"]) == 32
+    for e in ("rise", "fall"):    # layout parasitics add delay over RCX, but not twice as much
+        assert 0.8 * r["line"][e]["mean"] < x[e]["mean"] < 2 * r["line"][e]["mean"]
+        assert x[e]["sigma"] < 0.2 * x[e]["mean"]
+    md = report.write("tdc32", build=tmp_path / "build", reports=tmp_path / "rep").read_text()
+    assert "| 4142 | not run |" in md and (tmp_path / "rep/block_tdc32_taps.png").is_file()
+
+
+# ---- (4) the extracted delay-line simulation and the reports (fast parts) ----------------------
+_EXT = """* NGSPICE file created from tdc32.ext - technology: ihp-sg13g2
+
+.subckt tdc32 tap0 tap1 tap2 start stop code[0] rst_n
++ VDD VSS
+X0 VDD VSS VDD VDD sg13_lv_pmos ad=0.34p pd=2.68u as=0.3p ps=2u w=1u l=1u
+X1 tap0.t0 start.t0 VDD.n3 VDD sg13_lv_pmos w=1.12u l=0.13u
+X2 tap0 start VSS.t1 VSS sg13_lv_nmos w=0.74u l=0.13u
+R0 tap0 tap0.t0 12.5
+R1 VDD VDD.n3 3.1
+R2 start start.t0 7.0
+R3 a_5_5# a_5_5#.n1 4.0
+C0 tap0 VSS.n2 0.5f
+C1 a_5_5# VDD 0.1f $ **FLOATING
+C2 a_5_5#.n1 tap1 0.1f
+C3 VDD.n1 VSS 2.0f
+.ends
+"""
+
+
+def test_tap_nets_match_extracted_ports():
+    assert linesim.subckt_ports(_EXT, "tdc32")[-2:] == ["VDD", "VSS"]
+    assert linesim.match_taps(_EXT, "tdc32", 3) == ["tap0", "tap1", "tap2"]
+    with pytest.raises(FimoraError, match=r"lacks tap3 as ports"):
+        linesim.match_taps(_EXT, "tdc32", 4)
+    with pytest.raises(FimoraError, match="no .subckt tdc32"):
+        linesim.match_taps(_EXT.replace(".subckt tdc32", ".subckt other"), "tdc32")
+    assert linesim.LINE_INST.match(r"g_line\[7\].u_dly.fix").group(1) == "7"
+    assert linesim.LINE_INST.match("g_line[12].u_dly.fix").group(1) == "12"
+
+
+def test_ideal_supply_keeps_the_signal_network():
+    text, dropped = linesim.ideal_supply(_EXT)
+    lines = text.splitlines()
+    assert not any(l.startswith("X0 ") for l in lines)            # the decap: supplies only
+    assert "X1 tap0.t0 start.t0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u" in lines
+    assert not any(l.startswith(("R1 ", "C3 ")) for l in lines)    # grid R, supply-to-supply C
+    assert not any(l.startswith(("R3 ", "C1 ", "C2 ")) for l in lines)   # the floating island
+    assert "C0 tap0 VSS 0.5f" in lines and any(l.startswith("R0 ") for l in lines)
+    assert dropped == 6
+
+
+def test_deck_ties_ports(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text(_EXT)
+    d = linesim.deck(net, "tdc32", ["tap0", "tap1", "tap2"], 2e-9)
+    assert "Xblk tap0 tap1 tap2 start 0 nc_code_0_ vdd vdd 0 tdc32" in d
+    assert "meas tran r2 when v(tap2)=0.6 rise=1" in d and "meas tran f0 when v(tap0)=0.6 fall=1" in d
+    with pytest.raises(FimoraError, match="unexpected port 'bogus'"):
+        net.write_text(_EXT.replace("rst_n", "bogus"))
+        linesim.deck(net, "tdc32", ["tap0", "tap1", "tap2"], 2e-9)
+
+
+def _summary(run, stage=65.0, xsim=True):
+    arr = lambda d: [d * (i + 1) + (1.0 if i % 2 else 0.0) for i in range(32)]   # noqa: E731
+    line = {e: {"mean": stage, "min": stage - 1, "max": stage + 1, "total": 32 * stage, "arrivals_ps": arr(stage)}
+            for e in ("rise", "fall")}
+    s = {"design": "tdc32", "run": run, "label": run, "time": "2025-01-01 00:00:00",
+         "synth": {"cells": 266, "area_um2": 4142.2, "fimora": {} if run == "kit" else
+                   {"tdc_dly_x1": {"instantiated": 32, "mapped": 0}, "maj3": {"instantiated": 30, "mapped": 2}}},
+         "sta": {"setup_ws_ns": 2.349, "hold_ws_ns": 0.325, "tns_ns": 0.0},
+         "sta_route": {"setup_ws_ns": 2.101, "hold_ws_ns": 0.38, "tns_ns": 0.0, "line": line,
+                       "sampler_clock_spread_ps": 6.2},
+         "routed": {"instance_area_um2": 4559.6, "cells": 315, "die_area_um2": 20675.6, "core_area_um2": 11481.5,
+                    "utilization": 0.397, "fimora": {} if run == "kit" else {"tdc_dly_x1": 32, "maj3": 32}},
+         "drc": {"passed": True}, "lvs": {"passed": True}}
+    if xsim:
+        s["xsim"] = {"parasitics": "R+C", "corner": "typ", "start_slew_2080_ps": 50.0, "supply": "ideal",
+                     "seconds": {"total": 100.0, "extract": 25.0, "ngspice": 70.0},
+                     **{e: {"mean": 80.5, "spread": 4.0, "sigma": 1.5, "total": 2600.0,
+                            "arrivals_ps": arr(80.5)} for e in ("rise", "fall")}}
+    return s
+
+
+def _write_summary(build, run, s):
+    p = build / "block" / "tdc32" / run / "summary.json"
+    p.parent.mkdir(parents=True)
+    p.write_text(__import__("json").dumps(s))
+
+
+def test_report_side_by_side_and_not_run(tmp_path):
+    build, rep = tmp_path / "build", tmp_path / "rep"
+    _write_summary(build, "kit", _summary("kit"))
+    md = report.write("tdc32", build=build, reports=rep).read_text()
+    assert "make block-report" in md
+    assert "| synthesis area (um²) | 4142 | not run |" in md
+    assert "| setup WS, routed + RCX (ns) | +2.101 | not run |" in md
+    assert "| START rise: mean | 65.0 | 80.5 | not run | not run |" in md
+    assert "| START rise: spread max−min | 2.0 | 4.0 |" in md           # recomputed from STA arrivals
+    assert "| STOP skew across the 32 samplers | 6.2 | — |" in md
+    png = rep / "block_tdc32_taps.png"
+    assert png.is_file() and png.stat().st_size < 100_000
+    # the fimora run appears, with its cell counts; a run without xsim shows "—", never a number
+    _write_summary(build, "fimora", _summary("fimora", 50.0, xsim=False))
+    md = report.write("tdc32", build=build, reports=rep).read_text()
+    assert "| not run" not in md
+    assert "| fimora cell `tdc_dly_x1` | 0 | 32 (32 inst., 0 mapped); routed 32 |" in md
+    assert "| START fall: mean | 65.0 | 80.5 | 50.0 | — |" in md
+    assert "fimora: no extracted simulation" in md
+    # nothing run at all: every column "not run", no plot
+    md = report.write("tdc32", build=tmp_path / "empty", reports=rep).read_text()
+    assert md.count("| not run") > 20 and not png.exists()
+    md = report.write("dcoctl", build=tmp_path / "empty", reports=rep).read_text()
+    assert "Delay line" not in md and "not run" in md
+
+
+@pytest.mark.slow
+def test_tdc32_fimora_run_routes_signs_off_and_simulates(tmp_path, run_fimora):
+    """Run (b) end to end with the committed Liberty and LEF: the fimora cells are mapped and kept,
+    the routed block is clean in the kit's DRC and LVS, and its extracted delay line is simulated."""
+    p = run_fimora("block", "tdc32", "--run", "fimora", "--cores", "2", "--steps", "synth,flow,drc,lvs,xsim",
+                   check=False, env=_env(tmp_path), timeout=3600)
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr
+    assert "drc (kit deck, --no_density): PASS" in p.stdout and "lvs (kit deck, deep): PASS" in p.stdout
+    summ = __import__("json").loads((tmp_path / "build/block/tdc32/fimora/summary.json").read_text())
+    assert summ["routed"]["fimora"]["tdc_dly_x1"] == 32 and summ["routed"]["fimora"]["tdc_samp"] == 32
+    line, x = summ["sta_route"]["line"], summ["xsim"]
+    for e in ("rise", "fall"):
+        assert 0.8 * line[e]["mean"] < x[e]["mean"] < 1.5 * line[e]["mean"]
+    # the delay cells' rise/fall match holds in the routed line
+    assert abs(x["rise"]["mean"] - x["fall"]["mean"]) < 0.05 * x["rise"]["mean"]

@@ -8,7 +8,7 @@ module tdc_vfast (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (0.1084, 0.1083);
+    (A +=> X) = (0.1015, 0.0996);
   endspecify
 endmodule
 `endcelldefine

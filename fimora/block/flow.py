@@ -57,6 +57,12 @@ def fimora_views(cells) -> tuple:
     cells = sorted(cells)
     lefs = [_d.fimora_lef(c) for c in cells]
     gds = [_d.fimora_gds(c) for c in cells]
+    # a library cell (its LEF is committed) whose GDS is not built yet is generated now
+    todo = [c for c, l, g in zip(cells, lefs, gds) if l.is_file() and not (g.is_file() and g.with_suffix(".cdl").is_file())]
+    if todo:
+        from ..views.cellviews import build_cell
+        for c in todo:
+            build_cell(c, views=False)
     _d.require(lefs + gds, "run (b) layout")
     return lefs, gds
 
@@ -123,6 +129,9 @@ def config_mk(name: str, run: str, netlist: Path, work: Path, extra_libs: list, 
         f"export CORE_UTILIZATION = {d.core_utilization}",
         f"export PLACE_DENSITY = {d.place_density}",
         "export TNS_END_PERCENT = 100",
+        # fill cells only: decaps are inserted after routing and their Metal1 can sit 0.175 um from a
+        # routed via pad of the neighbour (kit M1.b 0.18), a fault the router never sees
+        "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2",
         f"export DONT_USE_CELLS += {dont_use}",
         f"export PRE_FLOORPLAN_TCL = {work / 'pre_floorplan.tcl'}",
         f"export POST_CTS_TCL = {work / 'post_cts.tcl'}",

@@ -2,19 +2,22 @@
 
 Steps: sim (Icarus testbench, once), then per run: synth (yosys + the fimora-cell gate),
 sta (OpenSTA on the synthesised netlist), flow (ORFS to a routed GDS, then RCX, Verilog/CDL
-and STA on the routed block), drc (kit deck), lvs (kit deck).  A summary of every run is
-written to build/block/<design>/<run>/summary.json.
+and STA on the routed block), drc (kit deck), lvs (kit deck), xsim (tdc32: the routed delay
+line extracted with Magic and simulated in ngspice), and once after the runs: report (the
+markdown report of both runs, fimora/block/report.py).  A summary of every run is written to
+build/block/<design>/<run>/summary.json.
 """
 from __future__ import annotations
 
 import json
 import os
 import time
+from collections import Counter
 
 from ..errors import FimoraError
-from . import design as _d, flow as _flow, signoff as _so, sim as _sim, sta as _sta, synth as _synth
+from . import design as _d, flow as _flow, linesim as _ls, signoff as _so, sim as _sim, sta as _sta, synth as _synth
 
-STEPS = ("sim", "synth", "sta", "flow", "drc", "lvs")
+STEPS = ("sim", "synth", "sta", "flow", "drc", "lvs", "xsim", "report")
 
 
 def parse_steps(text: str) -> list:
@@ -28,14 +31,16 @@ def parse_steps(text: str) -> list:
 def run_block(name: str, runs: list, steps: list, cores: int | None = None, libs: list | None = None,
               kit_dly: str = "buf1", echo=print) -> dict:
     d = _d.design(name)
-    cores = cores or os.cpu_count() or 2
+    from .. import pdk as _pdk
+    cores = cores or _pdk.cpus()
     out = {}
     if "sim" in steps:
         r = _sim.run(name, _d.run_dir(name, "sim"))
         echo(f"fimora block {name} sim: {r.summary} ({r.seconds:.1f} s)")
         if not r.passed:
             raise FimoraError(f"testbench of {name} failed: {r.summary} (log: {_d.rel(_d.run_dir(name, 'sim') / 'sim.log')})")
-    for run in runs:
+    per_run = [s for s in steps if s not in ("sim", "report")]
+    for run in runs if per_run else []:
         _d.run_name(run)
         # the kit run with the dlygate line is a variant of its own: build/block/<name>/kit_dlygate
         label = "kit_dlygate" if (run == "kit" and kit_dly == "dlygate") else run
@@ -77,8 +82,12 @@ def run_block(name: str, runs: list, steps: list, cores: int | None = None, libs
                 summ["flow"] = {"wall_s": fl.wall, "cores": cores, "steps_s": fl.seconds, "cpu_s": fl.cpu,
                                 "load_avg_1min_at_end": os.getloadavg()[0]}
                 summ["sta_route"] = _sta_json(st)
+                summ["routed"] = _routed(name, label, fl.work, post["v"])
             else:
                 fl = _flow.FlowResult(*_existing(name, label), cores=cores)
+        pv = _d.run_dir(name, label, "post") / f"{name}.v"
+        if "routed" not in summ and "routed" not in _load(name, label) and pv.is_file():
+            summ["routed"] = _routed(name, label, _existing(name, label)[0], pv)   # runs routed before it was kept
         if "drc" in steps:
             if not fl.gds.is_file():
                 raise FimoraError(f"no routed GDS for {name} ({run}): run the flow step first")
@@ -95,18 +104,54 @@ def run_block(name: str, runs: list, steps: list, cores: int | None = None, libs
             c = _so.lvs(fl.gds, cdl, name, _d.run_dir(name, label, "lvs"))
             echo(f"{tag} lvs (kit deck, deep): {'PASS' if c.passed else 'FAIL'} {c.detail} ({c.seconds:.0f} s)")
             summ["lvs"] = {"passed": c.passed, "detail": c.detail, "seconds": c.seconds}
-        summ["time"] = time.strftime("%Y-%m-%d %H:%M:%S")
-        _prev = _d.run_dir(name, label) / "summary.json"
-        old = json.loads(_prev.read_text()) if _prev.is_file() else {}
-        old.update(summ)
-        from .. import pdk as _pdk
-        _pdk.atomic_write(_prev, json.dumps(old, indent=1, default=str))
-        out[label] = old
+        base = {"design", "run", "label", "cores"}
+        if set(summ) - base:          # saved before xsim: a failing simulation keeps the sign-off results
+            out[label] = _save(name, label, summ)
+        if "xsim" in steps:
+            if name != "tdc32":
+                echo(f"{tag} xsim: not applicable (no delay line in {name})")
+            else:
+                _w, _r, gds, odb, _s = _existing(name, label)
+                prev = _load(name, label)
+                total = (summ.get("sta_route") or prev.get("sta_route") or {}).get("line", {}).get("rise", {}).get("total")
+                summ["xsim"] = _ls.run(name, gds, odb, _d.run_dir(name, label, "xsim"),
+                                       edge_s=_ls.edge_window(total), echo=echo, tag=tag)
+        if set(summ) - base:
+            out[label] = _save(name, label, summ)
         failed = [k for k in ("drc", "lvs") if k in summ and not summ[k]["passed"]]
         if failed:
             raise FimoraError(f"{name} ({label}): kit {' and '.join(s.upper() for s in failed)} failed "
                               f"(see build/block/{name}/{label}/)")
+    if "report" in steps:
+        from . import report as _rep
+        echo(f"fimora block {name} report: wrote {_d.rel(_rep.write(name))}")
     return out
+
+
+def _save(name: str, label: str, summ: dict) -> dict:
+    from .. import pdk as _pdk
+    summ["time"] = time.strftime("%Y-%m-%d %H:%M:%S")
+    old = _load(name, label)
+    old.update(summ)
+    _pdk.atomic_write(_d.run_dir(name, label) / "summary.json", json.dumps(old, indent=1, default=str))
+    return old
+
+
+def _load(name: str, label: str) -> dict:
+    p = _d.run_dir(name, label) / "summary.json"
+    return json.loads(p.read_text()) if p.is_file() else {}
+
+
+def _routed(name: str, label: str, work, verilog) -> dict:
+    """Area and cell counts of the routed block: ORFS's 6_report.json, cell types from the routed Verilog."""
+    rep = work / "logs" / "ihp-sg13g2" / f"{name}_{label}" / "base" / "6_report.json"
+    m = json.loads(rep.read_text()) if rep.is_file() else {}
+    types = Counter(t for t, _ in _synth.netlist_instances(verilog.read_text()))
+    key = "finish__design__"
+    return {"instance_area_um2": m.get(key + "instance__area"), "cells": m.get(key + "instance__count"),
+            "die_area_um2": m.get(key + "die__area"), "core_area_um2": m.get(key + "core__area"),
+            "utilization": m.get(key + "instance__utilization"),
+            "fimora": {t: n for t, n in sorted(types.items()) if t in _d.FIMORA_CELLS}}
 
 
 def _existing(name: str, label: str):
@@ -116,5 +161,9 @@ def _existing(name: str, label: str):
 
 
 def _sta_json(st) -> dict:
+    line = st.line_stats()
+    for e in ("rise", "fall"):      # per-tap arrivals (ps), for the report's per-tap profile
+        if e in line:
+            line[e]["arrivals_ps"] = [a * 1000 for a in st.line[e]]
     return {"setup_ws_ns": st.setup_ws, "hold_ws_ns": st.hold_ws, "tns_ns": st.tns,
-            "line": st.line_stats(), "sampler_clock_spread_ps": st.sampler_skew_ps}
+            "line": line, "sampler_clock_spread_ps": st.sampler_skew_ps}

@@ -39,7 +39,8 @@ class StaResult:
             a = self.line.get(e) or []
             d = [(a[i] - a[i - 1]) * 1000 for i in range(1, len(a))]
             if d:
-                out[e] = {"mean": statistics.mean(d), "min": min(d), "max": max(d), "total": a[-1] * 1000}
+                out[e] = {"mean": statistics.mean(d), "min": min(d), "max": max(d), "spread": max(d) - min(d),
+                          "sigma": statistics.stdev(d) if len(d) > 1 else 0.0, "total": a[-1] * 1000}
         if "rise" in out and "fall" in out:
             out["mismatch"] = abs(out["rise"]["mean"] - out["fall"]["mean"])
         return out

@@ -46,7 +46,9 @@ def _vernier(name: str, slow: bool) -> Cell:
     for bp, bn in sticks:
         rp, rn = " ".join(bp.split()[::-1]), " ".join(bn.split()[::-1])
         variants += [(f"{load_p} | {rp}", f"{load_n} | {rn}"), (f"{bp} | {load_p}", f"{bn} | {load_n}")]
-    (p, n), alt = variants[0], variants[1:]
+    # both cells take the first placement and no other: a pair must share its placement, else the
+    # router's different paths (measured: A 1.5 fF against 0.6 fF) outweigh the designed step
+    (p, n), alt = variants[0], []
     what = "its load unit on the inner node" if slow else "its load unit tied off"
     return Cell(name, ["A"], ["X"], devs, p, n, {"X": "A"}, [Arc("A", "X", "positive_unate")],
                 alt_sticks=alt, matched=slow, kit_peer="sg13g2_dlygate4sd1_1",

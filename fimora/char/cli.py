@@ -69,7 +69,8 @@ def main(pdk=None, kit_cells=None, fimora_cells=None, corners="typ", out_dir=Non
         sys.stderr.write(f"fimora char [{c.name}] ngspice session {s['session_seconds']:.1f} s"
                          f" (wall {s['wall']:.1f} s): {cells or 'nothing to simulate'}{cached}\n")
     sys.stderr.write(f"fimora char: {len(cs)} corner(s) in {wall:.1f} s\n")
-    if whole and not out_dir:
+    # the time report stands for a whole run from scratch: a run that took cells from the cache does not replace it
+    if whole and not out_dir and not any(stats[c.name]["cached"] for c in cs):
         _pdk.atomic_write(_pdk.ROOT / "reports/char_time.md", time_report(cs, stats, wall))
     for p in written:
         print(p)

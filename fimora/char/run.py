@@ -6,7 +6,6 @@ from __future__ import annotations
 import hashlib
 import json
 import multiprocessing as mp
-import os
 import signal
 import sys
 import time
@@ -119,7 +118,7 @@ def load_result(spec, corner, st, pdk=None) -> dict:
 
 def characterise(specs_by_corner: dict, jobs: int = None, pdk=None) -> dict:
     """{corner name: [CellSpec]} -> {corner: stats}; corners run in parallel processes."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or _pdk.cpus()
     names = list(specs_by_corner)
     for n in names:
         _spice.corner(n)

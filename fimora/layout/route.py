@@ -134,17 +134,10 @@ class Router:
         return True
 
     def node_ok(self, l, ix, iy, net) -> bool:
-        if not (0 <= ix <= self.nx and 0 <= iy <= self.ny):
-            return False
         c = self.claims[l].get((ix, iy))
         if c and (None in c or len(c) > 1 or net not in c):
             return False
-        r = self.square(l, ix, iy)
-        if not self.inside(l, r):
-            return False
-        if l == M2 and not (self.space[M2] <= r.y0 and r.y1 <= self.H - self.space[M2]):
-            return False
-        return True
+        return self._node_geom_ok(l, ix, iy)
 
     def via_shapes(self, lower, ix, iy, net):
         x, y = self.xy(ix, iy)

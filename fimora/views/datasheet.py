@@ -56,7 +56,8 @@ def render(name: str, libs: dict, gds: Path | None, description: str = "", sites
         raise ValueError(f"{name} is not in the typ Liberty")
     fig = plt.figure(figsize=(8.27, 11.69))
     fig.text(0.06, 0.965, name, fontsize=20, weight="bold")
-    fig.text(0.06, 0.945, description, fontsize=10)
+    import textwrap
+    fig.text(0.06, 0.945, "\n".join(textwrap.wrap(description, 95)), fontsize=9, va="top")
     # function and pins
     lines = []
     for pin in typ.sub("pin"):
@@ -76,8 +77,9 @@ def render(name: str, libs: dict, gds: Path | None, description: str = "", sites
     lines.append(f"area {area:.2f} um2" + (f" ({sites} sites of 0.48 x 3.78 um)" if sites else ""))
     leak = typ.attr("cell_leakage_power")
     if leak:
-        lines.append(f"leakage (typ) {float(leak):.4g} (library power unit)")
-    fig.text(0.06, 0.925, "\n".join(lines), fontsize=8.5, family="monospace", va="top")
+        unit = str(libs["typ"].attr("leakage_power_unit", "")).strip('"')
+        lines.append(f"leakage (typ) {float(leak):.4g} {unit}")
+    fig.text(0.06, 0.905, "\n".join(lines), fontsize=8.5, family="monospace", va="top")
     # layout picture
     png = layout_png(gds, name) if gds and Path(gds).exists() else None
     if png:
@@ -141,7 +143,10 @@ def render(name: str, libs: dict, gds: Path | None, description: str = "", sites
         out_png = Path(out_png)
         out_png.parent.mkdir(parents=True, exist_ok=True)
         tmp = out_png.with_name(f".{out_png.name}.tmp.png")
-        fig.savefig(tmp, dpi=50, metadata={"Software": None})
+        fig.savefig(tmp, dpi=60, metadata={"Software": None})
+        # 64 colours: the page stays readable and small enough to commit
+        from PIL import Image
+        Image.open(tmp).convert("RGB").quantize(64).save(tmp, format="PNG", optimize=True)
         tmp.replace(out_png)
     plt.close(fig)
 

@@ -54,35 +54,35 @@ includes the characteriser's Python):
 
 | cell | transients | ngspice s | wall s |
 |---|---|---|---|
-| sg13g2_inv_1 | 51 | 1.4 | 1.5 |
-| sg13g2_buf_4 | 51 | 2.5 | 2.5 |
-| sg13g2_dfrbp_1 | 1410 | 568.2 | 569.8 |
+| sg13g2_inv_1 | 51 | 1.8 | 1.9 |
+| sg13g2_buf_4 | 51 | 3.0 | 3.1 |
+| sg13g2_dfrbp_1 | 1410 | 699.6 | 701.4 |
 
-Corner typ: 572.2 s of ngspice in one session for the three cells (this run reused the cache).
+Corner typ: 704.5 s of ngspice in one session for the three cells (session wall 706.9 s).
 
 Per arc of sg13g2_dfrbp_1:
 
 | arc | transients | s |
 |---|---|---|
-| CLK->Q rising_edge | 49 | 27.7 |
-| CLK->Q_N rising_edge | 49 | 27.2 |
-| RESET_B->Q clear | 49 | 15.6 |
-| RESET_B->Q_N preset | 49 | 16.0 |
-| CLK->CLK min_pulse_width | 94 | 40.8 |
-| CLK->D hold_rising | 339 | 148.3 |
-| CLK->D setup_rising | 347 | 140.5 |
-| CLK->RESET_B recovery_rising | 175 | 66.8 |
-| CLK->RESET_B removal_rising | 172 | 61.7 |
-| RESET_B->RESET_B min_pulse_width | 50 | 17.3 |
+| CLK->Q rising_edge | 49 | 52.9 |
+| CLK->Q_N rising_edge | 49 | 51.6 |
+| RESET_B->Q clear | 49 | 21.1 |
+| RESET_B->Q_N preset | 49 | 25.4 |
+| CLK->CLK min_pulse_width | 94 | 49.8 |
+| CLK->D hold_rising | 339 | 157.0 |
+| CLK->D setup_rising | 347 | 147.7 |
+| CLK->RESET_B recovery_rising | 175 | 76.4 |
+| CLK->RESET_B removal_rising | 172 | 88.4 |
+| RESET_B->RESET_B min_pulse_width | 50 | 20.7 |
 
 ### One ngspice process per table point (inv_1, A->Y 7x7)
 
 Both measured in this report run, one after the other:
 
-- one session: the 7x7 table took 1.45 s (49 transients, including window retries);
-- one `ngspice -b` process per point: 8.26 s for 49 points (0.169 s a point, models and netlist loaded each time): 5.7x the session;
+- one session: the 7x7 table took 1.60 s (49 transients, including window retries);
+- one `ngspice -b` process per point: 8.89 s for 49 points (0.181 s a point, models and netlist loaded each time): 5.6x the session;
 - the two give the same delays (largest difference 0.177 ps over 49 points).
-- a second, uncached run of inv_1 gives bit-identical tables: yes (2.1 s).
+- a second, uncached run of inv_1 gives bit-identical tables: yes (2.3 s).
 
 
 ## Not covered or not proven here
