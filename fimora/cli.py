@@ -218,6 +218,7 @@ def cell(name, drive, no_views):
                 n, sites, secs = f.result()
                 click.echo(f"[{i}/{len(names)}] {n}: {sites} sites ({secs:.0f} s)", err=True)
         return
+    _cells.get(name, drive)          # bad name or drive: one line before any work
     click.echo(f"fimora cell: generating {name}{'' if drive is None else f' --drive {drive}'}", err=True)
     r = cellviews.build_cell(name, drive, views=not no_views)
     click.echo(f"{r['cell'].name}: {r['sites']} sites ({r['width']:.2f} x 3.78 um)")

@@ -94,3 +94,14 @@ def test_gate_reports_a_missing_label():
     from fimora.views.cellviews import build_cell
     r = build_cell("tdc_dly_x1", views=False)
     assert signoff.lvs(r["gds"], r["cdl"], out / "lvs_ok").match
+
+
+@pytest.mark.parametrize("args,text", [(("cell", "nosuch"), "unknown cell 'nosuch': valid cells are"),
+                                       (("cell", "ckbuf", "--drive", "3"), "valid drives are 4, 8, 16"),
+                                       (("check", "tdc_dly_x1,nosuch"), "unknown cell 'nosuch'"),
+                                       (("proof", "nosuch"), "unknown bench(es) nosuch")])
+def test_bad_cell_or_drive_is_one_line(run_fimora, args, text):
+    p = run_fimora(*args, check=False)
+    assert p.returncode == 2 and "Traceback" not in p.stderr
+    err = [l for l in p.stderr.strip().splitlines() if l.startswith("fimora: error")]
+    assert len(err) == 1 and text in err[0], p.stderr
