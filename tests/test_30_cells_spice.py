@@ -60,7 +60,8 @@ def test_dcostg_ring_frequency_follows_enabled_stages():
     r = proofs.dcostg("dcostg_x1")
     f = [r["ring_mhz"][f"{k} of 3 enabled"] for k in (1, 2, 3)]
     assert f[0] < f[1] < f[2]
-    assert r["mismatch_pct"] < 3 and r["kit_mismatch_pct"] > 10
+    # on the CDL, beside einvn_2 (rise = fall itself is tested on the extracted layout, where kp is set)
+    assert r["mismatch_pct"] < 0.3 * r["kit_mismatch_pct"] and r["kit_mismatch_pct"] > 10
 
 
 def test_dcocap_binary_weighted():

@@ -67,4 +67,11 @@ Results: `reports/signoff.md` (DRC/LVS/abutment), `reports/cells.md` (SPICE proo
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+`make test` (what `.ci/run` calls) runs every test, the long ones included (marked `slow`): the
+sign-off of all 19 cells in kit DRC and LVS with their abutment arrays, every cell's SPICE proof,
+rise = fall on the extracted layouts, the sizing recomputed, the characteriser checked on kit
+cells, three cells re-characterised against the committed Liberty, and both tdc32 runs (kit cells
+only, and with the fimora cells) through ORFS, kit DRC/LVS and the extracted-ngspice delay line.
+Measured on a clean clone pinned to 2 cores (`taskset -c 0,1 make test`, 2026-12-16): 45 minutes
+(132 tests), within CI's 90. The library build itself (`make`: characterisation at three corners,
+the reports) and the dcoctl flows stay out of CI; on 8 cores `fimora char` takes 21 minutes.

@@ -52,11 +52,11 @@ Before routing (no wires), STA gives 60.5/60.6 ps for buf_1 and 123.2/140.2 ps f
 - The fast tests in `tests/test_70_block.py` (testbenches, mutants, synthesis, STA, the gate)
   take 4.5 s with `-n 4`.
 
-## Not done yet (needs the fimora cells' views)
+## Run (b), the fimora cells
 
-Run (b) (`--run fimora`) stops at its first missing file with one line. For now that is
-`lib/fimora_typ.lib not found: run make (cells) first (run (b) synthesis needs the fimora cells' views)`.
-With a stub Liberty (in the tests only), synthesis (b) maps tdc_dly_x1 x32, tdc_samp x32 and
-maj3 x30 (instantiated), plus what abc picks freely. The flow step then names the missing
-`lef/<cell>.lef` and `build/cells/<cell>/<cell>.gds`. Extracted-ngspice comparisons of the two
-runs are not written yet.
+Run (b) is in `reports/block_tdc32.md` and `reports/block_dcoctl.md` (`fimora block <design> --run both`):
+tdc32 with fimora cells routes in about 4.5 minutes on 2 cores and is clean in the kit DRC and LVS.
+dcoctl with fimora cells synthesises and passes STA, but ORFS stops in pin access (DRT-0073) on
+the EN pin of some dcostg_x1/x2 instances: the cell's only Via1 spot on EN lies past the pin's end,
+next to the cell's own Metal2 (see the closing note of the issue; the cell router does not yet
+reserve a Metal2 access point for each pin).
