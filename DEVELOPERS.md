@@ -11,4 +11,4 @@
 - The DCO and delay cells use `sg13_lv_nmos` / `sg13_lv_pmos` at 1.2 V.
 - Package registries: ask only for packages the project imports; what was refused is not asked
   for again by another name or route.
-- Never compile with `-march=native`.
+- Never compile with the native-CPU machine flag (gcc 12.2 miscompiles under it on some hosts).
