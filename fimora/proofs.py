@@ -229,11 +229,8 @@ def extracted_netlist(name: str):
     """(netlist text, ports) of the generated cell, Magic-extracted (R and C), from build/cells
     (generated first if it is not there)."""
     from . import extract
-    from .views.cellviews import build_cell
-    gds = _pdk.BUILD / "cells" / name / f"{name}.gds"
-    if not gds.exists():
-        gds = build_cell(name, views=False)["gds"]
-    net = extract.extract(name, gds)
+    from .cells.charspec import netlist
+    net = netlist(name)
     return net.read_text(), extract.ports(net, name)
 
 
