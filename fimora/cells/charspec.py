@@ -35,8 +35,7 @@ def spec(cell, pex: str = "magic") -> CellSpec:
     pins["VDD"], pins["VSS"] = Pin("VDD", "power"), Pin("VSS", "ground")
     arcs = []
     for a in cell.arcs:
-        tt = {"three_state_enable": "three_state_enable", "three_state_disable": "three_state_disable"}.get(a.kind, a.kind)
-        arcs.append(Arc(a.output, a.related, tt, a.sense if a.sense else None))
+        arcs.append(Arc(a.output, a.related, a.kind, a.sense if a.sense else None))
     seq = None
     kind = {"tristate": "tristate", "sequential": "sequential"}.get(cell.kind, "combinational")
     if ff:

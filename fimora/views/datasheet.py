@@ -173,10 +173,9 @@ def main(argv=None) -> int:
         gds = _pdk.BUILD / "cells" / n / f"{n}.gds"
         sites = None
         if gds.exists():
-            import klayout.db as db
-            ly = db.Layout()
-            ly.read(str(gds))
-            sites = round(ly.cell(n).bbox_per_layer(ly.find_layer(189, 4)).width() * ly.dbu / 0.48)
+            from ..cells.charspec import _width
+            from ..layout.tech import row
+            sites = round(_width(n) / row().site)
         render(n, libs, gds if gds.exists() else None, c.description, sites,
                _pdk.build_dir("datasheets") / f"{n}.pdf", _pdk.ROOT / "docs" / "datasheets" / f"{n}.png")
         print(f"[{i}/{len(names)}] {n}: build/datasheets/{n}.pdf, docs/datasheets/{n}.png", file=sys.stderr)
